@@ -1,0 +1,85 @@
+"""Figures of a convert run: charge per count at the low and the high current."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (MeasurementError, Trace, charge_per_count, feedback_capacitance,
+                      rising_edges, step_error_pct)
+from .spice import deck_params, read_wrdata
+
+SIGNALS = ("inj", "out", "sum", "comp", "iin", "overload")
+CLOCK = 100e-9
+# summing-node wiring and switch junctions on top of the source capacitance
+NODE_PARASITIC = 0.1e-12
+# the first counts after reset and after the step are left out of the windows
+RESET_SETTLE = 2e-6
+STEP_SETTLE = 1e-6
+MIN_COUNTS_LOW = 10
+MIN_COUNTS_HIGH = 40
+
+
+def analyse(trace_path, params):
+    for key in ("i_low", "i_high", "t_step", "csrc", "t_release"):
+        if key not in params:
+            raise MeasurementError(f"deck parameter {key} not found")
+    columns = read_wrdata(trace_path, SIGNALS)
+    trace = Trace(columns["time"], columns["inj"], columns["out"], columns["sum"])
+    c_node = params["csrc"] + NODE_PARASITIC
+    threshold = 0.5 * (trace.inj.max() + trace.inj.min())
+    edges = rising_edges(trace.time, trace.inj, threshold)
+
+    low_start = params["t_release"] + RESET_SETTLE
+    low_stop = params["t_step"]
+    low_edges = edges[(edges >= low_start) & (edges <= low_stop)]
+    cf = feedback_capacitance(trace, low_edges, params["i_low"])
+
+    low = charge_per_count(trace, params["i_low"], cf, c_node, low_start, low_stop,
+                           MIN_COUNTS_LOW, CLOCK, threshold)
+    high = charge_per_count(trace, params["i_high"], cf, c_node,
+                            params["t_step"] + STEP_SETTLE, trace.time[-1],
+                            MIN_COUNTS_HIGH, CLOCK, threshold)
+
+    intervals_low = np.diff(low_edges)
+    high_edges = edges[edges >= params["t_step"] + STEP_SETTLE]
+    intervals_high = np.diff(high_edges)
+    after_step = trace.time >= params["t_step"]
+    return {
+        "q05_pc": low.charge * 1e12,
+        "q4_pc": high.charge * 1e12,
+        "q_step_pct": step_error_pct(low.charge, high.charge),
+        "out_max_v": float(trace.out[after_step].max()),
+        "cf_pf": cf * 1e12,
+        "n05": low.counts,
+        "n4": high.counts,
+        "bound05_pct": low.bound_pct,
+        "bound4_pct": high.bound_pct,
+        # one injection per crossing: no two counts closer than 1 us at the low current
+        "double_05": int(np.count_nonzero(intervals_low < 1e-6)),
+        "min_gap4_clocks": float(intervals_high.min() / CLOCK),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--trace", default=folder / "convert.dat", type=Path)
+    parser.add_argument("--deck", default=folder / "run.sp", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        if not args.deck.exists():
+            raise MeasurementError(f"no deck at {args.deck}")
+        figures = analyse(args.trace, deck_params(args.deck))
+    except MeasurementError as error:
+        print(f"convert measurement failed: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+"""Charge per count from a converter trace, with state-corrected endpoints.
+
+Between two injection edges a and b that enclose k injections, charge
+balance on the summing node gives
+
+    k Q = I (t_b - t_a) + Cf delta(v_sum - v_out) + C_node delta(v_sum)
+
+with the integrator's state sampled at each edge, just before the injection
+moves any charge. Cf comes from the slope of out in quiet stretches of a
+low-current run, where the tails of earlier injections have died away.
+"""
+
+from dataclasses import dataclass
+import math
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    """The trace cannot give a charge per count."""
+
+
+# Share of Cf and C_node assumed unknown in the printed bound
+STATE_TOLERANCE = 0.10
+
+
+@dataclass
+class Trace:
+    time: np.ndarray
+    inj: np.ndarray
+    out: np.ndarray
+    sum: np.ndarray
+
+    def __post_init__(self):
+        arrays = (self.time, self.inj, self.out, self.sum)
+        if any(a is None for a in arrays):
+            raise MeasurementError("trace is missing a signal")
+        lengths = {len(a) for a in arrays}
+        if len(lengths) != 1:
+            raise MeasurementError("trace signals differ in length")
+        if len(self.time) < 10:
+            raise MeasurementError(f"trace has only {len(self.time)} points")
+        for name, a in zip(("time", "inj", "out", "sum"), arrays):
+            if not np.all(np.isfinite(a)):
+                raise MeasurementError(f"trace signal {name} holds NaN or infinity")
+        if np.any(np.diff(self.time) < 0):
+            raise MeasurementError("trace time runs backwards")
+
+
+@dataclass
+class Result:
+    charge: float        # C per count
+    counts: int
+    bound: float         # C, from the assumed tolerance on Cf and C_node
+    start: float
+    stop: float
+
+    @property
+    def bound_pct(self):
+        return 100.0 * self.bound / self.charge
+
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal rises through threshold, linearly interpolated."""
+    above = signal > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, signal, at):
+    return np.interp(at, time, signal)
+
+
+def feedback_capacitance(trace, edges, current, settle=1e-6, guard=50e-9):
+    """Cf = I / slope of out, taken only where the last injection lies at least
+    settle behind, so that its settling tail does not bend the slope."""
+    if current <= 0:
+        raise MeasurementError("Cf needs a positive current")
+    slopes = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        t0, t1 = start + settle, stop - guard
+        if t1 - t0 < 0.2e-6:
+            continue
+        window = (trace.time >= t0) & (trace.time <= t1)
+        if np.count_nonzero(window) < 5:
+            continue
+        slope = np.polyfit(trace.time[window], trace.out[window] - trace.sum[window], 1)[0]
+        slopes.append(slope)
+    if not slopes:
+        raise MeasurementError(f"no stretch of at least {settle * 1e6:.2g} us after an "
+                               "injection to take Cf from")
+    slope = float(np.median(slopes))
+    if slope <= 0:
+        raise MeasurementError(f"out falls between injections (slope {slope:.3g} V/s): "
+                               "wrong current sign or swapped signals")
+    return current / slope
+
+
+def charge_per_count(trace, current, cf, c_node, start, stop, min_counts, period,
+                     threshold=None):
+    """Charge per count from the injection edges between start and stop."""
+    if not (math.isfinite(cf) and cf > 0 and math.isfinite(c_node) and c_node >= 0):
+        raise MeasurementError(f"bad capacitances Cf={cf!r}, C_node={c_node!r}")
+    if current <= 0:
+        raise MeasurementError(f"current must be positive, got {current!r}")
+    if trace.time[-1] < stop:
+        raise MeasurementError(f"trace ends at {trace.time[-1] * 1e6:.3f} us, before "
+                               f"the window's end at {stop * 1e6:.3f} us")
+    if threshold is None:
+        threshold = 0.5 * (np.max(trace.inj) + np.min(trace.inj))
+    edges = rising_edges(trace.time, trace.inj, threshold)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    counts = len(edges) - 1
+    if counts < min_counts:
+        raise MeasurementError(f"{max(counts, 0)} counts between {start * 1e6:.2f} and "
+                               f"{stop * 1e6:.2f} us, at least {min_counts} needed")
+    intervals = np.diff(edges)
+    if np.all(intervals < 2.5 * period):
+        raise MeasurementError("every count is at the two-clock ceiling: "
+                               "the converter is over its range")
+
+    a, b = edges[0], edges[-1]
+    v_sum = sample(trace.time, trace.sum, [a, b])
+    v_out = sample(trace.time, trace.out, [a, b])
+    d_feedback = (v_sum[1] - v_out[1]) - (v_sum[0] - v_out[0])
+    d_node = v_sum[1] - v_sum[0]
+    total = current * (b - a) + cf * d_feedback + c_node * d_node
+    charge = total / counts
+    bound = STATE_TOLERANCE * (cf * abs(d_feedback) + c_node * abs(d_node)) / counts
+    return Result(charge=charge, counts=counts, bound=bound, start=a, stop=b)
+
+
+def step_error_pct(q_low, q_high):
+    """Charge per count at the high current against the low one, in percent."""
+    if not (q_low > 0 and q_high > 0):
+        raise MeasurementError("charges must be positive")
+    return 100.0 * (q_high / q_low - 1.0)

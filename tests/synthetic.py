@@ -1,0 +1,73 @@
+"""A behavioural converter that writes traces with known charge per count.
+
+The OTA is an integrator of unity-gain frequency gbw, so every injection
+leaves a settling tail on sum and out with tau = (Cf + C_node) / (Cf 2 pi gbw).
+"""
+
+import math
+
+import numpy as np
+
+VCM = 1.5
+VTH = 2.0
+CLOCK = 100e-9
+
+
+def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
+        t_release=1e-6, step=1e-9, inject_time=20e-9):
+    """currents: list of (start time, current). Returns a dict of arrays."""
+    omega = 2 * math.pi * gbw
+    n = int(round(t_stop / step)) + 1
+    time = np.arange(n) * step
+    current = np.zeros(n)
+    for start, value in currents:
+        current[time >= start] = value
+    v_sum = np.full(n, VCM)
+    v_out = np.full(n, VCM)
+    inj = np.zeros(n)
+    clocks_per_step = CLOCK / step
+
+    inject_steps = int(round(inject_time / step))
+    state, sample, inject_left = "idle", False, 0
+    s, o = VCM, VCM
+    for k in range(1, n):
+        t = time[k]
+        edge = (k % int(round(clocks_per_step))) == 0 and t > t_release + 16 * CLOCK
+        if edge:
+            high = o > VTH
+            if state == "inject":
+                state = "recharge"
+                # the sample for the next decision, taken at the end of the inject phase
+                sample = high
+            elif state == "recharge":
+                if sample:
+                    state, inject_left = "inject", inject_steps
+                else:
+                    state = "idle"
+                    sample = high
+            else:
+                if sample:
+                    state, inject_left = "inject", inject_steps
+                sample = high
+        if state == "inject" and inject_left > 0:
+            i_inj = charge / (inject_steps * step)
+            inject_left -= 1
+        else:
+            i_inj = 0.0
+        inj[k] = 1.2 if state == "inject" else 0.0
+
+        # KCL at sum with the integrating OTA
+        d_out = -omega * (s - VCM) * step
+        d_sum = (i_inj - current[k] + cf * d_out / step) * step / (cf + c_node)
+        s += d_sum
+        o += d_out
+        v_sum[k], v_out[k] = s, o
+    return {"time": time, "inj": inj, "out": v_out, "sum": v_sum}
+
+
+def write_wrdata(path, trace, names=("inj", "out", "sum", "comp", "iin", "overload")):
+    columns = []
+    for name in names:
+        columns.append(trace["time"])
+        columns.append(trace.get(name, np.zeros_like(trace["time"])))
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e")

@@ -1,0 +1,177 @@
+import math
+
+import numpy as np
+import pytest
+
+import synthetic
+from hyalinecharge import convert
+from hyalinecharge.measure import (MeasurementError, Trace, charge_per_count,
+                                   feedback_capacitance, rising_edges, step_error_pct)
+from hyalinecharge.spice import deck_params, number, read_wrdata
+
+STEP = 30.6e-6
+PARAMS = {"i_low": 0.5e-6, "i_high": 4e-6, "t_step": STEP, "csrc": 65e-12, "t_release": 1e-6}
+
+
+def make(charge, gbw=45e6, **kwargs):
+    return synthetic.run(charge, [(0, 0.5e-6), (STEP, 4e-6)], gbw=gbw, **kwargs)
+
+
+def as_trace(data):
+    return Trace(data["time"], data["inj"], data["out"], data["sum"])
+
+
+def write(tmp_path, data):
+    path = tmp_path / "convert.dat"
+    synthetic.write_wrdata(path, data)
+    return path
+
+
+# tau = (Cf + C_node) / (Cf 2 pi GBW): 169 ns at 32 MHz, 119 ns at 45 MHz
+@pytest.mark.parametrize("gbw", [32e6, 45e6])
+@pytest.mark.parametrize("charge", [0.99e-12, 1.003e-12, 1.013e-12, 0.904e-12])
+def test_known_charge_both_currents(tmp_path, charge, gbw):
+    figures = convert.analyse(write(tmp_path, make(charge, gbw)), PARAMS)
+    low, high = figures["q05_pc"] * 1e-12, figures["q4_pc"] * 1e-12
+    assert abs(low / charge - 1) < 1e-3
+    assert abs(high / charge - 1) < 1e-3
+    assert abs(low - charge) <= max(figures["bound05_pct"] / 100 * low, 1e-3 * charge)
+    assert abs(high - charge) <= max(figures["bound4_pct"] / 100 * high, 1e-3 * charge)
+    assert figures["n05"] >= 10 and figures["n4"] >= 40
+    assert abs(figures["q_step_pct"]) < 0.1
+
+
+def test_one_injection_per_crossing_at_low_current(tmp_path):
+    figures = convert.analyse(write(tmp_path, make(1e-12)), PARAMS)
+    assert figures["double_05"] == 0
+    assert figures["min_gap4_clocks"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_cf_from_quiet_stretches_not_from_settling_tails():
+    # At 4 uA the tail of each injection is still on out, so its slope
+    # reads about three times Cf. The low-current stretches give Cf.
+    trace = as_trace(make(1e-12, gbw=45e6))
+    edges = rising_edges(trace.time, trace.inj, 0.6)
+    low = edges[(edges > 3e-6) & (edges < STEP)]
+    assert feedback_capacitance(trace, low, 0.5e-6) == pytest.approx(2e-12, rel=0.01)
+    high = edges[edges > STEP + 1e-6]
+    with pytest.raises(MeasurementError):
+        feedback_capacitance(trace, high, 4e-6)
+
+
+def test_state_terms_matter():
+    # A Cf twice too large or C_node with the wrong sign must move the result
+    # beyond the tolerance of the known-charge test.
+    trace = as_trace(make(1.003e-12))
+    good = charge_per_count(trace, 4e-6, 2e-12, 65.1e-12, STEP + 1e-6, 42.5e-6, 40, 100e-9)
+    double = charge_per_count(trace, 4e-6, 4e-12, 65.1e-12, STEP + 1e-6, 42.5e-6, 40, 100e-9)
+    assert abs(good.charge / 1.003e-12 - 1) < 1e-3
+    assert abs(double.charge / good.charge - 1) > 1e-3
+
+
+def test_swapped_window_gives_no_figure():
+    trace = as_trace(make(1e-12))
+    with pytest.raises(MeasurementError):
+        charge_per_count(trace, 0.5e-6, 2e-12, 65e-12, STEP, 3e-6, 10, 100e-9)
+
+
+def test_wrong_current_sign_gives_no_figure():
+    data = make(1e-12)
+    data["out"] = 2 * synthetic.VCM - data["out"]
+    trace = as_trace(data)
+    edges = rising_edges(trace.time, trace.inj, 0.6)
+    with pytest.raises(MeasurementError):
+        feedback_capacitance(trace, edges[edges < STEP], 0.5e-6)
+    with pytest.raises(MeasurementError):
+        charge_per_count(trace, -0.5e-6, 2e-12, 65e-12, 3e-6, STEP, 10, 100e-9)
+
+
+def test_too_few_counts(tmp_path):
+    data = make(1e-12, t_stop=20e-6)
+    params = dict(PARAMS, t_step=19e-6)
+    with pytest.raises(MeasurementError, match="counts"):
+        convert.analyse(write(tmp_path, data), params)
+
+
+def test_truncated_trace(tmp_path):
+    data = make(1e-12)
+    cut = data["time"] < 35e-6
+    short = {k: v[cut] for k, v in data.items()}
+    with pytest.raises(MeasurementError):
+        convert.analyse(write(tmp_path, short), PARAMS)
+
+
+def test_all_counts_at_ceiling():
+    data = synthetic.run(1e-12, [(0, 6e-6)], t_stop=12e-6)
+    trace = as_trace(data)
+    with pytest.raises(MeasurementError, match="ceiling"):
+        charge_per_count(trace, 6e-6, 2e-12, 65e-12, 5e-6, 12e-6, 10, 100e-9)
+
+
+def test_nan_in_trace(tmp_path):
+    data = make(1e-12)
+    data["sum"][5000] = math.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        convert.analyse(write(tmp_path, data), PARAMS)
+
+
+def test_missing_trace(tmp_path):
+    with pytest.raises(MeasurementError, match="no trace"):
+        convert.analyse(tmp_path / "absent.dat", PARAMS)
+
+
+def test_garbled_trace(tmp_path):
+    path = write(tmp_path, make(1e-12))
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100][:40]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="fields"):
+        convert.analyse(path, PARAMS)
+    lines[100] = "x" * 40 + lines[101][40:]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        convert.analyse(path, PARAMS)
+
+
+def test_missing_parameter(tmp_path):
+    params = dict(PARAMS)
+    del params["csrc"]
+    with pytest.raises(MeasurementError, match="csrc"):
+        convert.analyse(write(tmp_path, make(1e-12)), params)
+
+
+def test_main_prints_no_figure_on_failure(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.sp").write_text("deck\n.param i_low=0.5u\n")
+    assert convert.main([]) == 1
+    printed = capsys.readouterr().out
+    assert "failed" in printed and "q05_pc" not in printed
+
+
+def test_step_error_sign():
+    assert step_error_pct(1.0, 1.02) == pytest.approx(2.0)
+    assert step_error_pct(1.02, 1.0) == pytest.approx(-1.96, abs=0.01)
+    with pytest.raises(MeasurementError):
+        step_error_pct(0.0, 1.0)
+
+
+def test_spice_numbers_and_params(tmp_path):
+    assert number("0.5u") == pytest.approx(0.5e-6)
+    assert number("65p") == pytest.approx(65e-12)
+    assert number("1meg") == pytest.approx(1e6)
+    assert number("2.5e-6") == pytest.approx(2.5e-6)
+    with pytest.raises(ValueError):
+        number("abc")
+    deck = tmp_path / "d.sp"
+    deck.write_text("t\n.param code=16\n.param i_low=0.5u i_high=4u x={a*2}\n")
+    assert deck_params(deck) == {"code": 16.0, "i_low": 0.5e-6, "i_high": 4e-6}
+
+
+def test_wrdata_reader(tmp_path):
+    path = tmp_path / "w.dat"
+    np.savetxt(path, np.array([[0, 1, 0, 2], [1, 3, 1, 4]]))
+    data = read_wrdata(path, ("a", "b"))
+    assert list(data["b"]) == [2, 4]
+    path.write_text("")
+    with pytest.raises(MeasurementError, match="empty"):
+        read_wrdata(path, ("a", "b"))

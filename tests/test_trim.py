@@ -1,0 +1,58 @@
+import pytest
+
+from hyalinecharge import trim
+
+UNIT = 10e-15
+
+
+def converter(cap_scale, errors):
+    """Charge per count of a converter whose unit is off by cap_scale and whose
+    code-dependent errors (fractions) are given per code."""
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return (trim.BASE_UNITS + code) * UNIT * cap_scale * (1 + errors.get(code, 0.0))
+    return measure, calls
+
+
+def best_code(measure):
+    return min(trim.CODES, key=lambda c: abs(measure(c) - trim.TARGET))
+
+
+@pytest.mark.parametrize("cap_scale", [1.10, 0.90, 1.0])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_picks_the_best_code(cap_scale, sign):
+    plain, _ = converter(cap_scale, {})
+    predicted = trim.predict(16, plain(16))
+    # +-0.25 % on the predicted code and its neighbours, in both orders
+    errors = {predicted: sign * 0.0025, predicted + 1: -sign * 0.0025,
+              predicted - 1: -sign * 0.0025}
+    measure, calls = converter(cap_scale, errors)
+    result = trim.choose(measure)
+    reference, _ = converter(cap_scale, errors)
+    assert result.code == best_code(reference)
+    assert len(set(calls)) <= 3
+
+
+def test_cap_wcs_needs_a_low_code():
+    measure, _ = converter(1.0 + 0.96 / 10, {})
+    result = trim.choose(measure)
+    assert result.code == 7 or result.code == 8
+    assert abs(result.error_pct) < 0.6
+
+
+def test_error_sign():
+    measure, _ = converter(1.0, {16: 0.01})
+    result = trim.choose(measure)
+    assert result.code in (15, 16)
+    assert result.error_pct == pytest.approx(100 * (result.charge / 1e-12 - 1))
+
+
+def test_prediction_is_clipped():
+    assert trim.predict(16, 0.5e-12) == 31
+    assert trim.predict(16, 2e-12) == 0
+    with pytest.raises(ValueError):
+        trim.predict(16, 0.0)
+    with pytest.raises(ValueError):
+        trim.predict(16, float("nan"))
