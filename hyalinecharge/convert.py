@@ -22,7 +22,7 @@ MIN_COUNTS_LOW = 10
 MIN_COUNTS_HIGH = 40
 
 
-def analyse(trace_path, params):
+def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH):
     for key in ("i_low", "i_high", "t_step", "csrc", "t_release"):
         if key not in params:
             raise MeasurementError(f"deck parameter {key} not found")
@@ -41,7 +41,7 @@ def analyse(trace_path, params):
                            MIN_COUNTS_LOW, CLOCK, threshold)
     high = charge_per_count(trace, params["i_high"], cf, c_node,
                             params["t_step"] + STEP_SETTLE, trace.time[-1],
-                            MIN_COUNTS_HIGH, CLOCK, threshold)
+                            min_counts_high, CLOCK, threshold)
 
     intervals_low = np.diff(low_edges)
     high_edges = edges[edges >= params["t_step"] + STEP_SETTLE]

@@ -3,7 +3,7 @@ hyalinecharge convert: 0.5 uA, then a step to 4 uA, sequencer co-simulated
 .include ../cells/hc_cfc.spice
 
 .param code=16
-.param i_low=0.5u i_high=4u t_step=30.6u t_stop=42.5u
+.param i_low=0.5u i_high=4u t_step=25.6u t_stop=37u
 .param csrc=65p
 .param t_release=1u
 
@@ -28,10 +28,13 @@ Cvth vth 0 100n
 Iin iin 0 pwl(0 {i_low} {t_step} {i_low} {t_step + 10n} {i_high})
 Csrc iin 0 {csrc}
 
-* clock, reset and isolate pins, each through a pad-side resistance into a kit buffer
+* Clock through 50 ohm with 0.2 ns edges. It feeds only the co-simulated sequencer, so
+* it has no kit buffer: each buffer edge would cost the transient about 20 time points.
 Vclk clk_s 0 pulse(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)
-Rclk clk_s clk_p 50
-Xbclk clk clk_p vddd 0 sg13g2_buf_1
+Rclk clk_s clk 50
+Cclk clk 0 50f
+
+* reset and isolate pins, each through a pad-side resistance into a kit buffer
 Vrst rst_s 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd})
 Rrst rst_s rst_p 1k
 Xbrst rst_n rst_p vddd 0 sg13g2_buf_1
@@ -57,15 +60,17 @@ aadc [clk rst_n isolate comp_l] [d_clk d_rst_n d_isolate d_comp] adc_in
 aseq [d_clk d_rst_n d_isolate d_comp] [d_rst d_in_en d_inj d_count d_overload d_restart] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hc_sequencer.vvp"]
 
-* Unknown outputs before the first clock read as reset, so the operating point has the T-switch closed.
-arst [d_rst] [rst_q] dac_rst
-.model dac_rst dac_bridge(out_low=0 out_high={vddd} out_undef={vddd} t_rise=100p t_fall=100p)
-aout [d_in_en d_inj d_count d_overload d_restart] [en_q inj_q count overload restart] dac_out
+aout [d_rst d_in_en d_inj d_count d_overload d_restart] [rst_q en_q inj_q count overload restart] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=100p t_fall=100p)
 Xbr rst rst_q vddd 0 sg13g2_buf_1
 Xben in_en en_q vddd 0 sg13g2_buf_1
 Xbinj inj inj_q vddd 0 sg13g2_buf_1
 Xbcmp comp_l comp vddd 0 sg13g2_buf_1
+
+* The co-simulated sequencer has no outputs at a DC operating point, which leaves the summing
+* node floating there, so the run starts at power-on instead: supplies, references and the
+* chamber's capacitance charged, every node inside the converter at 0 V.
+.ic v(vdda)={vdd} v(vddd)={vddd} v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
 
 * converter
 Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd 0 hc_cfc
@@ -74,7 +79,7 @@ Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd
 set num_threads=1
 option method=gear
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
-tran 0.5n 42.5u
+tran 1n 37u 0 10n uic
 wrdata convert.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
 .endc
 .end

@@ -1,0 +1,124 @@
+"""Trim bench: the production trim at 27 C, then 0.5 uA and 4 uA at the corner.
+
+Runs the convert deck in ngspice with the corner's models and the cells of
+this run ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). Each trim run holds 0.5 uA
+long enough to take Cf from quiet stretches, then steps to the trim current.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import trim
+from .convert import analyse
+from .measure import MeasurementError
+from .spice import deck_params
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "tb" / "convert.sp"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+TRIM_CURRENT = 2.25e-6
+TRIM_TEMP = 27
+TRIM_RUN = {"i_low": 0.5e-6, "i_high": TRIM_CURRENT, "t_step": 9e-6, "t_stop": 20.5e-6}
+TRIM_MIN_COUNTS = 20
+SIGNALS = "v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)"
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+               if not os.environ.get(k)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if not netlist.exists():
+        raise BenchError(f"no netlist at {netlist}")
+    return folder, header, netlist
+
+
+def body(overrides):
+    """The convert deck without its title and control block, with parameters set."""
+    lines = DECK.read_text().splitlines()[1:]
+    text = "\n".join(lines)
+    text = text[:text.index(".control")]
+    text = text.replace("$ROOT", str(ROOT))
+    text = re.sub(r"^\.include\s+(\S+)",
+                  lambda m: f".include {(DECK.parent / m.group(1)).resolve()}", text, flags=re.M)
+    out = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in overrides.items():
+                line = re.sub(rf"\b{name}=\S+", f"{name}={value:g}", line)
+        out.append(line)
+    return "\n".join(out)
+
+
+def run(folder, header, netlist, name, overrides, temp):
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    t_stop = overrides.pop("t_stop", 42.5e-6)
+    head = re.sub(r"^\.temp\s+\S+", f".temp {temp:g}", header, flags=re.M)
+    deck = "\n".join([
+        f"hyalinecharge trim bench, {name}",
+        head,
+        f".include {netlist}",
+        f".include {STDCELL}",
+        body(overrides),
+        ".control",
+        "set num_threads=1",
+        "option method=gear",
+        f"save {SIGNALS}",
+        f"tran 0.5n {t_stop:g}",
+        f"wrdata convert.dat {SIGNALS}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (work / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
+                            text=True)
+    (work / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "simulation interrupted" in result.stdout.lower():
+        raise BenchError(f"ngspice failed in {work}")
+    return work
+
+
+def main():
+    try:
+        folder, header, netlist = environment()
+        corner_temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+        def measure(code):
+            overrides = dict(TRIM_RUN, code=code)
+            work = run(folder, header, netlist, f"trim_code{code:02d}", overrides, TRIM_TEMP)
+            figures = analyse(work / "convert.dat", deck_params(work / "run.sp"),
+                              min_counts_high=TRIM_MIN_COUNTS)
+            charge = figures["q4_pc"] * 1e-12
+            print(f"trim code {code}: {figures['q4_pc']:.5f} pC at 2.25 uA, 27 C "
+                  f"({figures['n4']} counts)")
+            return charge
+
+        result = trim.choose(measure)
+        work = run(folder, header, netlist, f"final_code{result.code:02d}",
+                   {"code": result.code}, corner_temp)
+        figures = analyse(work / "convert.dat", deck_params(work / "run.sp"))
+    except (BenchError, MeasurementError, OSError, ValueError) as error:
+        print(f"trim bench failed: {error}")
+        return 1
+    print(f"code = {result.code}")
+    print(f"trim_err_pct = {result.error_pct:.4f}")
+    print(f"q05_pc = {figures['q05_pc']:.6g}")
+    print(f"q4_pc = {figures['q4_pc']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
