@@ -22,7 +22,8 @@ MIN_COUNTS_LOW = 10
 MIN_COUNTS_HIGH = 40
 
 
-def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH):
+def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH, measure_low=True):
+    """Figures of a run; measure_low=False uses the low current for Cf alone."""
     for key in ("i_low", "i_high", "t_step", "csrc", "t_release"):
         if key not in params:
             raise MeasurementError(f"deck parameter {key} not found")
@@ -37,42 +38,50 @@ def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH):
     low_edges = edges[(edges >= low_start) & (edges <= low_stop)]
     cf = feedback_capacitance(trace, low_edges, params["i_low"])
 
-    low = charge_per_count(trace, params["i_low"], cf, c_node, low_start, low_stop,
-                           MIN_COUNTS_LOW, CLOCK, threshold)
     high = charge_per_count(trace, params["i_high"], cf, c_node,
                             params["t_step"] + STEP_SETTLE, trace.time[-1],
                             min_counts_high, CLOCK, threshold)
 
-    intervals_low = np.diff(low_edges)
     high_edges = edges[edges >= params["t_step"] + STEP_SETTLE]
-    intervals_high = np.diff(high_edges)
     after_step = trace.time >= params["t_step"]
-    return {
-        "q05_pc": low.charge * 1e12,
+    figures = {
         "q4_pc": high.charge * 1e12,
-        "q_step_pct": step_error_pct(low.charge, high.charge),
         "out_max_v": float(trace.out[after_step].max()),
         "cf_pf": cf * 1e12,
-        "n05": low.counts,
         "n4": high.counts,
-        "bound05_pct": low.bound_pct,
         "bound4_pct": high.bound_pct,
-        # one injection per crossing: no two counts closer than 1 us at the low current
-        "double_05": int(np.count_nonzero(intervals_low < 1e-6)),
-        "min_gap4_clocks": float(intervals_high.min() / CLOCK),
+        "min_gap4_clocks": float(np.diff(high_edges).min() / CLOCK),
     }
+    if not measure_low:
+        return figures
+
+    low = charge_per_count(trace, params["i_low"], cf, c_node, low_start, low_stop,
+                           MIN_COUNTS_LOW, CLOCK, threshold)
+    figures.update({
+        "q05_pc": low.charge * 1e12,
+        "q_step_pct": step_error_pct(low.charge, high.charge),
+        "n05": low.counts,
+        "bound05_pct": low.bound_pct,
+        # one injection per crossing: no two counts closer than 1 us at the low current
+        "double_05": int(np.count_nonzero(np.diff(low_edges) < 1e-6)),
+    })
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--trace", default=folder / "convert.dat", type=Path)
-    parser.add_argument("--deck", default=folder / "run.sp", type=Path)
+    parser.add_argument("--trace", default="convert.dat",
+                        help="trace, relative to $SIGNOFF_DIR")
+    parser.add_argument("--deck", default="run.sp", help="deck, relative to $SIGNOFF_DIR")
+    parser.add_argument("--cf-only-low", action="store_true",
+                        help="use the low current only for Cf, too few counts to measure it")
     args = parser.parse_args(argv)
+    args.trace, args.deck = folder / args.trace, folder / args.deck
     try:
         if not args.deck.exists():
             raise MeasurementError(f"no deck at {args.deck}")
-        figures = analyse(args.trace, deck_params(args.deck))
+        figures = analyse(args.trace, deck_params(args.deck), measure_low=not args.cf_only_low)
     except MeasurementError as error:
         print(f"convert measurement failed: {error}")
         return 1

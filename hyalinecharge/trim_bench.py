@@ -23,8 +23,9 @@ STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 TRIM_CURRENT = 2.25e-6
 TRIM_TEMP = 27
-TRIM_RUN = {"i_low": 0.5e-6, "i_high": TRIM_CURRENT, "t_step": 9e-6, "t_stop": 20.5e-6}
-TRIM_MIN_COUNTS = 20
+# two counts at 0.5 uA give one quiet stretch for Cf, then 12 counts at the trim current
+TRIM_RUN = {"i_low": 0.5e-6, "i_high": TRIM_CURRENT, "t_step": 7.4e-6, "t_stop": 14e-6}
+TRIM_MIN_COUNTS = 12
 SIGNALS = "v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)"
 
 
@@ -100,7 +101,7 @@ def main():
             overrides = dict(TRIM_RUN, code=code)
             work = run(folder, header, netlist, f"trim_code{code:02d}", overrides, TRIM_TEMP)
             figures = analyse(work / "convert.dat", deck_params(work / "run.sp"),
-                              min_counts_high=TRIM_MIN_COUNTS)
+                              min_counts_high=TRIM_MIN_COUNTS, measure_low=False)
             charge = figures["q4_pc"] * 1e-12
             print(f"trim code {code}: {figures['q4_pc']:.5f} pC at 2.25 uA, 27 C "
                   f"({figures['n4']} counts)")

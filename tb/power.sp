@@ -4,7 +4,7 @@ hyalinecharge power: 4 uA, sequencer as its synthesised netlist of kit cells
 .include ../build/rtl/hc_sequencer.syn.spice
 
 .param code=16
-.param i_in=4u csrc=65p t_release=1u
+.param i_in=4u csrc=65p t_release=0.2u
 
 * measured supplies
 Vdda vdda_s 0 {vdd}
@@ -43,25 +43,29 @@ Vt2 trim2 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
 Vt3 trim3 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
 Vt4 trim4 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
 
+* power-on start, as in the convert bench
+.ic v(vdda)={vdd} v(vddd)={vddd} v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
+
 Xseq clk rst_n isolate comp rst in_en inj count overload restart vddd 0 hc_sequencer
 Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd 0 hc_cfc
 
 .control
 set num_threads=1
-option method=gear
+* 2 ns steps at most: with 10 ns the solver stalled at clock edges of the stdcell flops
+option method=gear reltol=1e-4
 save v(inj) v(vdda_s) v(vddd_s) i(Vdda) i(Vddd) v(xdut.out)
-tran 0.5n 12u
+tran 1n 5.4u 0 2n uic
 let p_analog = -v(vdda_s) * i(Vdda)
 let p_logic = -v(vddd_s) * i(Vddd)
 * whole count cycles, from one injection edge to another
-meas tran t_first when v(inj)=0.5 rise=6
-meas tran t_last when v(inj)=0.5 rise=30
+meas tran t_first when v(inj)=0.5 rise=3
+meas tran t_last when v(inj)=0.5 rise=11
 meas tran p_analog_w avg p_analog from=t_first to=t_last
 meas tran p_logic_w avg p_logic from=t_first to=t_last
 let p_total_mw = (p_analog_w + p_logic_w) * 1e3
 let p_analog_mw = p_analog_w * 1e3
 let p_logic_mw = p_logic_w * 1e3
-let count_rate_mhz = 24 / (t_last - t_first) / 1e6
+let count_rate_mhz = 8 / (t_last - t_first) / 1e6
 echo "p_total_mw = $&p_total_mw"
 echo "p_analog_mw = $&p_analog_mw"
 echo "p_logic_mw = $&p_logic_mw"

@@ -1,0 +1,135 @@
+Design notes
+============
+
+Each failure met while building the converter, with its cause and fix. Figures name the
+bench and corner that printed them; all are from the transistor-level schematic with
+estimated wire loads unless a note says otherwise.
+
+Blocks
+------
+
+Bias spread with a Vgs/R reference
+   A first bias was a threshold-referenced Vgs/R source, chosen because a beta multiplier
+   with rppd spread from 9.6 uA (slow_cold) to 15.4 uA (fast_hot). The specification asks
+   for a beta multiplier, so hc_bias went back to one, with R set so that the two extreme
+   corners sit evenly about 10 uA: 7.8 uA at slow_cold, 9.9 uA at typical and 12.5 uA at
+   fast_hot (tb/blocks/bias_op.sp). The spread is physical (rppd moves 10 % with the corner
+   and the current follows temperature), so the startup bench accepts 6 to 16 uA.
+
+Bias relaxation oscillation
+   The Vgs/R core oscillated with a 2.4 us period when it left the dead state, because two
+   poles of its loop were close. 1 pF on the gate node fixed it. The beta multiplier keeps
+   1 pF from vp to vdda, which also holds the pMOS gates through supply steps.
+
+ib_ota 8.5 % above ib_cmp
+   XM5's drain sits about 1.6 V higher than XM1's, and the nMOS Early voltage at L = 2 um
+   is about 19 V. XM5 is 8 % narrower than twice XM1.
+
+Start-up current after start
+   A single long pMOS pull-up on the start-up node drew 0.42 uA once the bias ran. A stack
+   of three long pMOS diodes draws at most 24 nA (fast_hot) and still holds the node high
+   while the core is dead.
+
+Start-up from an operating point
+   A start-up that only coupled the supply ramp through a capacitor left the dead state as
+   a valid DC solution, which a bench starting from an operating point could find. The
+   diode-stack start-up pulls the node high at DC, so an operating point at full supply
+   lands in the live state at every corner (tb/blocks/bias_op.sp).
+
+Start-up bench passed a dead bias
+   A bench that times settling against each current's own final value passes a bias that
+   never starts. The bench prints no figure unless both final currents are credible and
+   hold still over the last 5 us, because a single sample can also catch an oscillating
+   bias inside the band.
+
+OTA gain of 77 dB
+   Body effect on the input pair and an L = 1 um load. The pair's bulk moved to its tail,
+   which also gives back 0.3 V of tail headroom at slow_cold, and the load went to
+   L = 2 um. A0 is 82 dB at every corner (tb/blocks/ota_ac.sp).
+
+OTA gain-bandwidth follows the bias
+   With the beta multiplier's 7.8 uA at slow_cold the OTA's GBW is 40.5 MHz against the
+   45 MHz target of the plan (tb/blocks/bias_ota_ac.sp, slow_cold), and 59.6 MHz at
+   fast_hot. The charge_step row at slow_cold shows whether the residual stays inside its
+   budget.
+
+Comparator hysteresis too small
+   With the cross-coupled pMOS at 1.2 times the diode load the hysteresis was 5.4 mV, below
+   the 2 n Ut ln(alpha) estimate of 13 mV, because near the trip point the cross-coupled
+   pair is in triode. alpha = 1.4 gives 15 to 18 mV (tb/blocks/cmp_tran.sp).
+
+Comparator delay counted from vth
+   The hysteresis is symmetric, so the comparator trips about 8 mV above vth, which a
+   0.25 V/us ramp reaches 35 ns later. From its trip point the delay is 14 to 16 ns, from
+   vth 45 to 53 ns. The delay only shifts when a count happens at low current and does not
+   enter the charge per count. At 4 uA the ramp is 2 V/us and the delay from vth is 13 to
+   15 ns, inside the 40 ns that the output-range budget allows.
+
+Up-shifter's slow falling edge at low vddd
+   The vddd complement inverter's hv pMOS was weak at 0.9 to 1.08 V. It was widened from
+   2 to 4 um.
+
+Sin's on-resistance
+   Below 1 kohm Sin would need about 4.5 um of width and would leak about 15 fA alone, more
+   than the whole leakage row. Sin stays at 1 um (3 kohm at typical, 4 kohm at slow_cold),
+   which hides Cs from the loop sooner and raises the phase margin.
+
+Injected charge 0.2 % low
+   S1 (2 um) coupled more gate charge into the floating crt when it opened than S2 (1 um)
+   returned. S1 is now the same device as S2, and the constant part of the injection is
+   +0.07 to +0.15 fC (tb/blocks/inj_charge.sp).
+
+Leak bench operating point
+   With abstol at 1e-22 A the operating point does not converge, and ngspice silently falls
+   back to a transient one. The bench keeps gmin at 1e-22 S and takes the figure from the
+   terminal currents of every device on sum and iin, printing the holding source's reading
+   beside it.
+
+Converter
+---------
+
+No operating point with the co-simulated sequencer
+   The co-simulated sequencer gives no outputs at a DC operating point, so rst and in_en
+   read 0 there, the summing node floats and gmin and source stepping fail. ngspice then
+   falls back to a transient operating point, which took longer than the rest of the run.
+   The convert and power benches start at power-on instead (uic), with supplies,
+   references and Cs charged, and every converter node at 0 V. The bias start-up and the
+   reset then act as they do on a real power-up.
+
+Convert transient too slow
+   The first whole-converter transient had not finished after 20 minutes. Its steps were
+   capped at the 0.5 ns print step, and every edge of a clock buffer cost about 28 time
+   points. The run now caps steps at 10 ns, and the clock reaches the co-simulated
+   sequencer through 50 ohm without a kit buffer. Each PSP evaluation costs about 10 us
+   here, so the 250 transistors cost about 4 ms an iteration.
+
+Power bench stalled at a clock edge
+   With 10 ns steps the transistor-level sequencer stopped with "timestep too small" at a
+   clock edge (at 2.45 us once, 3.13 us another time). The power bench caps steps at 2 ns.
+
+CPU time of the benches
+-----------------------
+
+Measured with `signoff sim` on one thread each, at typical, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - simulated
+     - CPU
+   * - convert
+     - 37 us, 0.5 uA then 4 uA
+     - 6 min 47 s
+   * - trim
+     - three runs of 14 us, then 37 us
+     - see the last whole run
+   * - power
+     - 5.4 us at 4 uA, sequencer at transistor level
+     - see the last whole run
+
+The convert transient misses the plan's 3 minute target by a factor of 2.3. Attempts so
+far, each measured on a 6 us stretch of the same deck: KLU (15 % faster, then slower with
+larger steps, not kept); a 10 ns step cap (2.1 times faster, kept); removing the clock
+buffer (1.8 times faster, kept); a purely digital clock (3 times faster again, but the
+solver stalled where the sequencer's outputs switched, not kept); looser reltol (no gain).

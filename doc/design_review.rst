@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases through it at
+the worst corner. The table keeps each fault that held, how the design answers it, and the
+test or run that covers it. A second reading of the plan, again without simulation, added
+R1 to R3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - Reset opened Sin and left Cs floating. At power-up Cs sits at 0 V, so releasing
+       reset dumped about 100 pC into the summing node and the OTA railed.
+     - serious
+     - The precharge switch Sp holds iin at vcm in reset and isolate. Sin and Sp switch
+       break-before-make (hc_drive). Sp settles 65 pF to 0.1 % in 1.36 us at slow_cold.
+     - The convert bench starts at power-on with every converter node at 0 V and counts
+       after reset. The 10 us vdda ramp case with Cs at 0 V, and the 100 us reset at
+       4 uA with 9 pF, are not built yet (signoff/pending). The reset-mode phase margin is
+       printed by the loop bench (pm_reset_deg).
+   * - DR2
+     - The repeat decision read a comparator sample taken before the injection, giving two
+       injections per crossing at low current, or a three-clock spacing at full scale.
+     - serious
+     - The first synchroniser flop runs on the rising edge and the second on the falling
+       edge. The decision two clocks after an injection began uses the sample from the end
+       of the inject phase.
+     - tests/cases/hc_sequencer_tb.sv (a short comparator pulse gives one injection, a held
+       comparator gives one every two clocks). The convert bench prints double_05 and
+       min_gap4_clocks. The slow_cold convert run covers the corner.
+   * - DR3
+     - Matched endpoints on out alone often did not exist, and where they did the residual
+       on sum and Cs still differed, so the charge per count was off by up to 1 %.
+     - serious
+     - Each endpoint is corrected by the integrator's state (hyalinecharge.measure), with a
+       printed bound for 10 % on Cf and C_node. There is no figure on too few counts, a bad
+       trace or an all-ceiling train.
+     - tests/test_measure.py: 0.99, 1.003, 1.013 and 0.904 pC at tau = 119 ns and 169 ns,
+       12 counts at 0.5 uA and 44 at 4 uA, and every bad input.
+   * - DR4
+     - The trim fitted two codes and extrapolated with 3x leverage, and trimmed at 1 uA,
+       which left the whole gain-bandwidth error on the 4 uA end.
+     - serious
+     - Trim at 2.25 uA. Predict the code from code 16, measure it and its neighbour
+       toward the error, keep the closer (hyalinecharge.trim).
+     - tests/test_trim.py (cap +10 % and -10 %, 0.25 % errors in both orders). The trim
+       bench prints trim_err_pct at every corner.
+   * - DR5
+     - In integrate mode sum has no DC path, so the loop deck's operating point put out at
+       a rail.
+     - serious
+     - The loop deck adds a 1 GH path across Cf and prints no phase margin unless out lies
+       between 0.3 V and vdda - 0.3 V at the operating point.
+     - The loop bench at all three corners (tb/loop.sp).
+   * - DR6
+     - With three clocks of latency out peaked at 2.72 V at 4 uA and slow_cold.
+     - moderate
+     - The latency of DR2 puts the peak near 2.5 V.
+     - The convert bench prints out_max_v at every corner.
+   * - DR7
+     - Above 5 uA out walks to the rail and injections carry up to 2 pC, while overload
+       flagged only after 64 injections.
+     - serious
+     - Overload after 16 decisions in a row taken with the comparator high.
+     - tests/cases/hc_sequencer_tb.sv (15 decisions do not set it, 16 do). The 10 uA burst
+       in the model is not built yet.
+   * - DR8
+     - A whole-converter transient of 5 minutes put CI over its CPU budget.
+     - serious
+     - One transient for both currents, mismatch at typical only, faults on short rows.
+     - The CPU time of each bench is recorded in the design notes. The convert transient
+       does not meet the 3 minute target yet (see the design notes).
+   * - DR9
+     - At 32 MHz of gain-bandwidth the injection residual carried over between injections
+       at 4 uA exceeded its budget.
+     - moderate
+     - GBW of at least 45 MHz at slow_cold.
+     - tb/blocks/ota_ac.sp, and the charge_step row.
+   * - R1
+     - A start-up bench that times settling against each current's own final value passes
+       a bias that never starts, because a dead current is flat too.
+     - serious
+     - The startup bench prints no figure unless both final currents lie between 6 and
+       16 uA and hold still over the last 5 us.
+     - tb/startup.sp, and the planted start-up fault (tests/faults/startup_dead.patch).
+   * - R2
+     - A counting window that spans an isolate period mixes chamber counts with self-test
+       counts and reports a valid but wrong current.
+     - serious
+     - The sequencer gives a restart pulse when integrate or isolate begins, and every mode
+       change passes through reset. The window counter must discard its window on it.
+     - tests/cases/hc_sequencer_tb.sv checks the pulse. The window counter is not built
+       yet (signoff/pending).
+   * - R3
+     - Cf taken from the slope of out at 4 uA reads about three times its value, because
+       the settling tails of earlier injections bend the slope.
+     - serious
+     - Cf comes only from stretches that begin at least 1 us after an injection, at
+       0.5 uA, and is used for both currents.
+     - tests/test_measure.py (test_cf_from_quiet_stretches_not_from_settling_tails).

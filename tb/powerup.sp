@@ -1,0 +1,84 @@
+hyalinecharge powerup: 10 us vdda ramp with Cs at 0 V and 4 uA, then counts after reset
+.include ../cells/hc_core.spice
+.include ../cells/hc_cfc.spice
+
+.param code=16
+.param i_low=0.5u i_high=4u t_step=20.2u t_stop=32u
+.param csrc=65p
+.param t_release=12u t_ramp=10u
+
+* supplies and references
+Vdda vdda_s 0 pwl(0 0 {t_ramp} {vdd})
+Rdda vdda_s vdda 0.2
+Cdda vdda 0 100n
+Vddd vddd_s 0 {vddd}
+Rddd vddd_s vddd 0.2
+Cddd vddd 0 100n
+Vvcm vcm_s 0 1.5
+Rvcm vcm_s vcm 50
+Cvcm vcm 0 100n
+Vvchg vchg_s 0 2.5
+Rvchg vchg_s vchg 50
+Cvchg vchg 0 100n
+Vvth vth_s 0 2.0
+Rvth vth_s vth 50
+Cvth vth 0 100n
+
+* The chamber draws 4 uA through the ramp and the reset, then 0.5 uA for two counts, which
+* give Cf, then 4 uA again.
+Iin iin 0 pwl(0 {i_high} {t_release + 1.8u} {i_high} {t_release + 1.81u} {i_low} {t_step} {i_low} {t_step + 10n} {i_high})
+Csrc iin 0 {csrc}
+
+* Clock through 50 ohm with 0.2 ns edges. It feeds only the co-simulated sequencer, so
+* it has no kit buffer: each buffer edge would cost the transient about 20 time points.
+Vclk clk_s 0 pulse(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)
+Rclk clk_s clk 50
+Cclk clk 0 50f
+
+* reset and isolate pins, each through a pad-side resistance into a kit buffer
+Vrst rst_s 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd})
+Rrst rst_s rst_p 1k
+Xbrst rst_n rst_p vddd 0 sg13g2_buf_1
+Viso iso_s 0 0
+Riso iso_s iso_p 1k
+Xbiso isolate iso_p vddd 0 sg13g2_buf_1
+
+* trim pins, static
+Vt0 t0_s 0 {vddd * (code - 2 * floor(code / 2))}
+Vt1 t1_s 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
+Vt2 t2_s 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
+Vt3 t3_s 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
+Vt4 t4_s 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
+Xbt0 trim0 t0_s vddd 0 sg13g2_buf_1
+Xbt1 trim1 t1_s vddd 0 sg13g2_buf_1
+Xbt2 trim2 t2_s vddd 0 sg13g2_buf_1
+Xbt3 trim3 t3_s vddd 0 sg13g2_buf_1
+Xbt4 trim4 t4_s vddd 0 sg13g2_buf_1
+
+* sequencer, co-simulated in Icarus
+aadc [clk rst_n isolate comp_l] [d_clk d_rst_n d_isolate d_comp] adc_in
+.model adc_in adc_bridge(in_low={vddd / 2} in_high={vddd / 2})
+aseq [d_clk d_rst_n d_isolate d_comp] [d_rst d_in_en d_inj d_count d_overload d_restart] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hc_sequencer.vvp"]
+
+aout [d_rst d_in_en d_inj d_count d_overload d_restart] [rst_q en_q inj_q count overload restart] dac_out
+.model dac_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=100p t_fall=100p)
+Xbr rst rst_q vddd 0 sg13g2_buf_1
+Xben in_en en_q vddd 0 sg13g2_buf_1
+Xbinj inj inj_q vddd 0 sg13g2_buf_1
+Xbcmp comp_l comp vddd 0 sg13g2_buf_1
+
+* vdda and Cs start at 0 V, the references and vddd are up
+.ic v(vdda)=0 v(vddd)={vddd} v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=0
+
+* converter
+Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd 0 hc_cfc
+
+.control
+set num_threads=1
+option method=gear
+save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
+tran 1n 32u 0 10n uic
+wrdata powerup.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
+.endc
+.end

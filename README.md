@@ -1,0 +1,79 @@
+# hyalinecharge
+
+hyalinecharge is a charge-balancing current-to-frequency converter for the negative current
+of an ionization chamber, on IHP SG13G2. Every count returns 1 pC to the integrator's summing
+node, so a window of N counts over T seconds reads a current of N x 1 pC / T. It runs from a
+3.3 V analog supply and 1.2 V logic with a 10 MHz clock, from -15 to 55 C.
+
+The summing node sits at vcm = 1.5 V above the substrate. Every switch on it is an sg13_hv
+nMOS whose gate is at 0 V when off, so an off switch has Vgs = -1.5 V and almost no voltage
+across it. This source shifting keeps the summing-node leakage in the femtoampere range, which
+is what sets the converter's low end.
+
+```
+            Cf 2 pF (cap_cmim)
+        +-----||------+
+        +--[T-switch]-+            vth 2.0 V
+        |             |               |
+iin --[Sin]-- sum --(-)\              |          comp      +-----------+
+ | \           |       OTA >-- out --(+)\ CMP >--[ls_down]--| sequencer |-- count
+ |  [Sp]-vcm   |  vcm-(+)/            (-)/ hyst            | 1.2 V,    |-- overload
+Cs 9-65 pF     |                                           | 10 MHz    |
+              [S2]-- crt --||-- left plates --[injector]<--[ls_up]-inj  |
+              [S1]-- vcm     Cref array        vcm / vchg  [ls_up]-rst, in_en
+                             (5 trim bits)     trim[4:0]-->[ls_up] x5   +-----------+
+```
+
+The chamber pulls current out of iin, so out ramps up from vcm at I/Cf. When out crosses
+vth, the sequencer injects Cref x (vchg - vcm) = 1 pC for one clock and out falls by 0.5 V.
+While the comparator stays high it injects on every second clock, so full scale is 5 uA.
+
+## Results
+
+All figures are from the transistor-level schematic with estimated wire loads, run by
+`signoff sim signoff/hyalinecharge.toml BENCH --corner CORNER` with the sequencer
+co-simulated in Icarus. No layout is drawn yet. signoff/pending lists every figure that is
+not met and every part that is not built.
+
+| row | limit | typical | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| charge per count at 0.5 uA, code 16 | 0.95 to 1.05 pC (typical), 0.88 to 1.12 pC | see below | | | convert |
+| summing-node leakage | 10 fA at fast_hot | 2.76 fA | 0.60 fA | 7.39 fA | leak |
+| loop phase margin, 9 to 65 pF | 50 deg | 122 deg | 119 deg | 125 deg | loop |
+| bias settling after a 10 us ramp | 20 us | 9.39 us | 9.32 us | 9.58 us | startup |
+
+## Use
+
+The project needs the `signoff` command of this machine. It is the sign-off of the design,
+and only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every miss is on the
+pending list. It also needs ngspice 45 with OSDI, Icarus Verilog, Yosys with read_slang and
+the IHP SG13G2 kit under `$PDK_ROOT`.
+
+Set up and run the converter at one corner:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+make sim BENCH=convert CORNER=typical PYTHON=build/venv/bin/python
+```
+
+Run the tests:
+
+```
+make test PYTHON=build/venv/bin/python
+```
+
+`make signoff` runs the whole sign-off, and `.ci/run` does all of the above as CI does.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one block a file, hand-written SPICE; hc_core and hc_cfc are the levels above |
+| rtl/ | the sequencer in SystemVerilog |
+| syn/ | synthesis of the sequencer onto sg13g2_stdcell for the power bench |
+| sizing/ | gm/ID tables of the kit's hv devices and each block's sizing script |
+| tb/ | the sign-off benches; tb/blocks/ holds each block's own benches |
+| hyalinecharge/ | the measurement (charge per count), the trim procedure and the trim bench |
+| tests/ | unit tests; tests/cases/ the sequencer's directed cases, tests/faults/ planted faults |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review and the design notes |
