@@ -10,7 +10,7 @@ BENCH ?= convert
 CORNER ?= typical
 RTL := build/rtl
 
-.PHONY: build sizing sim test signoff clean
+.PHONY: build sizing sim block test signoff clean
 
 build: $(RTL)/hc_sequencer.vvp $(RTL)/hc_sequencer.syn.spice
 
@@ -29,7 +29,7 @@ sizing:
 	$(PYTHON) -m sizing
 
 sim: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 test: build
 	$(PYTHON) -m pytest -q
@@ -39,3 +39,6 @@ signoff: build
 
 clean:
 	rm -rf build/rtl build/sizing build/signoff
+
+block:
+	signoff sim tb/blocks/blocks.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/blocks/$(BENCH)

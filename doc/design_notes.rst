@@ -103,9 +103,20 @@ Convert transient too slow
    sequencer through 50 ohm without a kit buffer. Each PSP evaluation costs about 10 us
    here, so the 250 transistors cost about 4 ms an iteration.
 
-Power bench stalled at a clock edge
-   With 10 ns steps the transistor-level sequencer stopped with "timestep too small" at a
-   clock edge (at 2.45 us once, 3.13 us another time). The power bench caps steps at 2 ns.
+Timestep too small at a latch flip
+   With gear integration and steps up to 10 ns, a trim run stopped with "timestep too
+   small" where the comparator's positive feedback flipped (7.94 us into a 2.25 uA run at
+   typical), and the power bench stopped at clock edges of the stdcell flops (2.45 us once,
+   3.13 us another time). Trapezoidal integration passed the same points, as did gear with
+   5 ns steps. The converter benches now use trapezoidal integration with 5 ns steps at
+   most. On the typical convert run this gave the same charge per count as gear to
+   0.001 % (0.99986 against 0.99985 pC) and 25 % less CPU.
+
+Too few counts at 4 uA at slow_cold
+   Cref is 10 % larger at cap wcs, so 4 uA gives only 3.65 counts a microsecond, and the
+   first convert run at slow_cold had 37 counts where the measurement needs 40, and 9
+   counts at 0.5 uA where it needs 10. The 0.5 uA part now ends at 27.8 us and the 4 uA
+   part is 13 us long, enough for 1.12 pC a count.
 
 CPU time of the benches
 -----------------------

@@ -46,6 +46,14 @@ def environment():
     return folder, header, netlist
 
 
+def transient(stop):
+    """The convert deck's own tran line, with another stop time."""
+    match = re.search(r"^tran\s+(\S+)\s+\S+(.*)$", DECK.read_text(), re.M)
+    if not match:
+        raise BenchError(f"no tran line in {DECK}")
+    return f"tran {match.group(1)} {stop:g}{match.group(2)}"
+
+
 def body(overrides):
     """The convert deck without its title and control block, with parameters set."""
     lines = DECK.read_text().splitlines()[1:]
@@ -66,7 +74,7 @@ def body(overrides):
 def run(folder, header, netlist, name, overrides, temp):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    t_stop = overrides.pop("t_stop", 42.5e-6)
+    t_stop = overrides.pop("t_stop", None) or deck_params(DECK)["t_stop"]
     head = re.sub(r"^\.temp\s+\S+", f".temp {temp:g}", header, flags=re.M)
     deck = "\n".join([
         f"hyalinecharge trim bench, {name}",
@@ -78,7 +86,7 @@ def run(folder, header, netlist, name, overrides, temp):
         "set num_threads=1",
         "option method=gear",
         f"save {SIGNALS}",
-        f"tran 0.5n {t_stop:g}",
+        transient(t_stop),
         f"wrdata convert.dat {SIGNALS}",
         ".endc",
         ".end",

@@ -3,7 +3,7 @@ hyalinecharge convert: 0.5 uA, then a step to 4 uA, sequencer co-simulated
 .include ../cells/hc_cfc.spice
 
 .param code=16
-.param i_low=0.5u i_high=4u t_step=25.6u t_stop=37u
+.param i_low=0.5u i_high=4u t_step=27.8u t_stop=40.8u
 .param csrc=65p
 .param t_release=1u
 
@@ -77,9 +77,9 @@ Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd
 
 .control
 set num_threads=1
-option method=gear
+option method=trap
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
-tran 1n 37u 0 10n uic
+tran 1n 40.8u 0 5n uic
 wrdata convert.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
 .endc
 .end

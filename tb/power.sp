@@ -51,7 +51,8 @@ Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd
 
 .control
 set num_threads=1
-* 2 ns steps at most: with 10 ns the solver stalled at clock edges of the stdcell flops
+* Steps of 2 ns at most: with 10 ns (gear) and 5 ns (trapezoidal) the solver stalled at clock
+* edges of the stdcell flops and at the first injection.
 option method=gear reltol=1e-4
 save v(inj) v(vdda_s) v(vddd_s) i(Vdda) i(Vddd) v(xdut.out)
 tran 1n 5.4u 0 2n uic

@@ -76,9 +76,9 @@ Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd
 
 .control
 set num_threads=1
-option method=gear
+option method=trap
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
-tran 1n 32u 0 10n uic
+tran 1n 32u 0 5n uic
 wrdata powerup.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
 .endc
 .end

@@ -56,3 +56,16 @@ def test_prediction_is_clipped():
         trim.predict(16, 0.0)
     with pytest.raises(ValueError):
         trim.predict(16, float("nan"))
+
+
+def test_bench_deck_takes_the_parameters(monkeypatch):
+    from hyalinecharge import trim_bench
+    deck = trim_bench.body({"code": 5, "i_high": 2.25e-6})
+    assert ".param code=5\n" in deck + "\n"
+    assert "i_high=2.25e-06" in deck
+    assert ".control" not in deck and "$ROOT" not in deck
+    assert trim_bench.transient(14e-6).startswith("tran 1n 1.4e-05")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.environment()
