@@ -121,26 +121,37 @@ Too few counts at 4 uA at slow_cold
 CPU time of the benches
 -----------------------
 
-Measured with `signoff sim` on one thread each, at typical, schematic.
+Wall time of each ngspice run, one thread each, in the last whole `signoff run` on 8 cores
+with every core busy (schematic). The whole run took 23 minutes and 110 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - simulated
-     - CPU
-   * - convert
-     - 37 us, 0.5 uA then 4 uA
-     - 6 min 47 s
-   * - trim
-     - three runs of 14 us, then 37 us
-     - see the last whole run
+     - time of one run
+   * - convert, each corner and mismatch sample
+     - 40.8 us, 0.5 uA then 4 uA
+     - 5.7 to 7.0 min
+   * - powerup
+     - 32 us, 10 us ramp, then 0.5 uA and 4 uA
+     - 5.2 min
+   * - trim, each corner
+     - two or three runs of 14 us at 27 C, then the convert run at the corner
+     - 12 min at typical
    * - power
-     - 5.4 us at 4 uA, sequencer at transistor level
-     - see the last whole run
+     - 5.4 us at 4 uA, sequencer at transistor level (about 1500 devices)
+     - 17 min
+   * - loop, startup, leak
+     - AC, 40 us of bias start-up, DC
+     - under 5 s each
 
-The convert transient misses the plan's 3 minute target by a factor of 2.3. Attempts so
-far, each measured on a 6 us stretch of the same deck: KLU (15 % faster, then slower with
-larger steps, not kept); a 10 ns step cap (2.1 times faster, kept); removing the clock
-buffer (1.8 times faster, kept); a purely digital clock (3 times faster again, but the
-solver stalled where the sequencer's outputs switched, not kept); looser reltol (no gain).
+The convert transient misses the plan's 3 minute target by a factor of about 2. Each PSP
+evaluation costs about 10 us here, so the converter's 250 transistors cost about 4 ms an
+iteration, and an injection costs far more time points than the ramps between them.
+Attempts so far, each measured on a 6 us stretch of the same deck: KLU (15 % faster with
+0.5 ns steps, slower with larger ones, not kept); a 10 ns step cap (2.1 times faster,
+kept, later 5 ns for robustness); removing the clock buffer (1.8 times faster, kept);
+trapezoidal integration (25 % faster than gear on the whole run, kept); a purely digital
+clock (3 times faster again, but the solver stalled where the sequencer's outputs
+switched, not kept); looser reltol (no gain).

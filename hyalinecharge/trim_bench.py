@@ -23,8 +23,9 @@ STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 TRIM_CURRENT = 2.25e-6
 TRIM_TEMP = 27
-# two counts at 0.5 uA give one quiet stretch for Cf, then 12 counts at the trim current
-TRIM_RUN = {"i_low": 0.5e-6, "i_high": TRIM_CURRENT, "t_step": 7.4e-6, "t_stop": 14e-6}
+# Two counts at 0.5 uA give one quiet stretch for Cf, then at least 12 counts at the trim
+# current, for up to 1.12 pC a count.
+TRIM_RUN = {"i_low": 0.5e-6, "i_high": TRIM_CURRENT, "t_step": 8.0e-6, "t_stop": 15.8e-6}
 TRIM_MIN_COUNTS = 12
 SIGNALS = "v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)"
 

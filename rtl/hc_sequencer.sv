@@ -3,7 +3,9 @@
 // when the comparator is high, and decides on a repeat two clocks after an
 // injection began from the sample taken at the end of the inject phase. Reset
 // and every change of isolate hold the integrator in reset for 16 clocks with
-// the input precharged, and 16 repeat decisions in a row raise overload.
+// the input precharged, and 16 repeat decisions in a row raise overload. restart
+// pulses for one clock when integrate or isolate begins, so that a counting
+// window never spans two modes.
 `timescale 1ns / 1ps
 
 module hc_sequencer (

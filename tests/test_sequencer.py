@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -23,5 +24,6 @@ def test_sequencer_synthesises(tmp_path):
     assert shutil.which("yosys"), "yosys is not on PATH"
     run = subprocess.run(["yosys", "-q", "-p", f"read_slang {ROOT / 'rtl/hc_sequencer.sv'}; "
                           "synth -top hc_sequencer; check -assert"],
-                         capture_output=True, text=True, cwd=tmp_path, env={"TMPDIR": "/tmp", "PATH": __import__("os").environ["PATH"]})
+                         capture_output=True, text=True, cwd=tmp_path,
+                         env=dict(os.environ, TMPDIR="/tmp"))
     assert run.returncode == 0, run.stderr

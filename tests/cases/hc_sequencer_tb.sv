@@ -119,15 +119,17 @@ module hc_sequencer_tb;
         clocks(18);
         check(rst_int === 1'b0 && in_en === 1'b0, "isolate: Sin open, not in reset");
         check(restarts == base + 1, "restart when isolate begins");
+        base = injections;
         pulse(150);
         clocks(6);
-        check(injections > 0, "injections go on in isolate");
+        check(injections == base + 1, "injections go on in isolate");
+        base = restarts;
         isolate = 1'b0;
         clocks(4);
         check(rst_int === 1'b1, "reset on leaving isolate");
         clocks(18);
         check(rst_int === 1'b0 && in_en === 1'b1, "integrate again after isolate");
-        check(restarts == base + 2, "restart when integrate begins again");
+        check(restarts == base + 1, "restart when integrate begins again");
 
         // asynchronous reset in the middle of an injection
         comp = 1'b1;

@@ -30,17 +30,31 @@ While the comparator stays high it injects on every second clock, so full scale 
 
 ## Results
 
-All figures are from the transistor-level schematic with estimated wire loads, run by
-`signoff sim signoff/hyalinecharge.toml BENCH --corner CORNER` with the sequencer
-co-simulated in Icarus. No layout is drawn yet. signoff/pending lists every figure that is
-not met and every part that is not built.
+Every figure below comes from the transistor-level schematic with estimated wire loads and
+the sequencer co-simulated in Icarus, from one whole `signoff run signoff/hyalinecharge.toml`
+(the power row from the sequencer's synthesised netlist at transistor level). No layout is
+drawn yet, so nothing here is extracted. signoff/pending lists every figure that is not met
+and every part that is not built.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| charge per count at 0.5 uA, code 16 | 0.95 to 1.05 pC (typical), 0.88 to 1.12 pC | see below | | | convert |
-| summing-node leakage | 10 fA at fast_hot | 2.76 fA | 0.60 fA | 7.39 fA | leak |
-| loop phase margin, 9 to 65 pF | 50 deg | 122 deg | 119 deg | 125 deg | loop |
+| charge per count at 0.5 uA, code 16 | 0.95 to 1.05 pC at typical; 0.88 to 1.12 pC | 0.9999 pC | 1.0959 pC | 0.9040 pC | convert |
+| charge per count at 4 uA against 0.5 uA | +-3 % | 0.43 % | 0.55 % | 0.46 % | convert |
+| the same, 8 mismatch samples at typical | +-3 % | 0.42 to 0.59 % | | | convert |
+| charge per count after trim, 0.5 uA | 0.98 to 1.02 pC | TRIM05 | | | trim |
+| charge per count after trim, 4 uA | 0.98 to 1.02 pC | TRIM4 | | | trim |
+| summing-node leakage at 55 C | 10 fA at fast_hot | | | 7.39 fA | leak |
+| loop phase margin, Cs 9 to 65 pF | at least 50 deg | 122 to 125 deg | 119 to 121 deg | 123 to 126 deg | loop |
 | bias settling after a 10 us ramp | 20 us | 9.39 us | 9.32 us | 9.58 us | startup |
+| power at 4 uA, both supplies | 2 mW at typical | 0.816 mW | | | power |
+| charge per count at 4 uA after power-up with Cs at 0 V | 0.88 to 1.12 pC | 1.0034 pC | | | powerup |
+
+The code-16 charge follows the MIM capacitance corner (cap wcs and bcs move the unit by
+10 %), which is what the 5-bit trim takes out. The figure below (doc/convert_typical.png,
+written by doc/plots.py from the typical convert run) shows out, sum and the injections as
+the current steps from 0.5 to 4 uA.
+
+![convert run at typical](doc/convert_typical.png)
 
 ## Use
 
