@@ -47,12 +47,18 @@ def environment():
     return folder, header, netlist
 
 
-def transient(stop):
-    """The convert deck's own tran line, with another stop time."""
-    match = re.search(r"^tran\s+(\S+)\s+\S+(.*)$", DECK.read_text(), re.M)
+def control_line(pattern):
+    match = re.search(pattern, DECK.read_text(), re.M)
     if not match:
-        raise BenchError(f"no tran line in {DECK}")
-    return f"tran {match.group(1)} {stop:g}{match.group(2)}"
+        raise BenchError(f"no line matching {pattern!r} in {DECK}")
+    return match
+
+
+def transient(stop, max_step=None):
+    """The convert deck's own tran line, with another stop time and maximum step."""
+    match = control_line(r"^tran\s+(\S+)\s+\S+\s+(\S+)\s+(\S+)(.*)$")
+    step = match.group(3) if max_step is None else f"{max_step:g}"
+    return f"tran {match.group(1)} {stop:g} {match.group(2)} {step}{match.group(4)}"
 
 
 def body(overrides):
@@ -72,10 +78,7 @@ def body(overrides):
     return "\n".join(out)
 
 
-def run(folder, header, netlist, name, overrides, temp):
-    work = folder / name
-    work.mkdir(parents=True, exist_ok=True)
-    t_stop = overrides.pop("t_stop", None) or deck_params(DECK)["t_stop"]
+def simulate(work, header, netlist, name, overrides, temp, t_stop, options, max_step):
     head = re.sub(r"^\.temp\s+\S+", f".temp {temp:g}", header, flags=re.M)
     deck = "\n".join([
         f"hyalinecharge trim bench, {name}",
@@ -85,9 +88,9 @@ def run(folder, header, netlist, name, overrides, temp):
         body(overrides),
         ".control",
         "set num_threads=1",
-        "option method=gear",
+        options,
         f"save {SIGNALS}",
-        transient(t_stop),
+        transient(t_stop, max_step),
         f"wrdata convert.dat {SIGNALS}",
         ".endc",
         ".end",
@@ -95,10 +98,25 @@ def run(folder, header, netlist, name, overrides, temp):
     (work / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
                             text=True)
-    (work / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "simulation interrupted" in result.stdout.lower():
-        raise BenchError(f"ngspice failed in {work}")
-    return work
+    log = result.stdout + result.stderr
+    (work / "run.log").write_text(log)
+    return result.returncode == 0 and "simulation(s) aborted" not in log
+
+
+def run(folder, header, netlist, name, overrides, temp):
+    """One convert run. A transient that stalls at a latch flip ("timestep too small")
+    is run once more with gear integration and 2 ns steps, which passed each such stall seen."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    t_stop = overrides.pop("t_stop", None) or deck_params(DECK)["t_stop"]
+    options = control_line(r"^option\s+.*$").group(0)
+    if simulate(work, header, netlist, name, overrides, temp, t_stop, options, None):
+        return work
+    (work / "run.log").rename(work / "first_attempt.log")
+    print(f"{name}: transient stalled, running again with gear and 2 ns steps")
+    if simulate(work, header, netlist, name, overrides, temp, t_stop, "option method=gear", 2e-9):
+        return work
+    raise BenchError(f"ngspice failed twice in {work}")
 
 
 def main():
