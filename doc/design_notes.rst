@@ -112,6 +112,13 @@ Timestep too small at a latch flip
    most. On the typical convert run this gave the same charge per count as gear to
    0.001 % (0.99986 against 0.99985 pC) and 25 % less CPU.
 
+Stalls in the trim runs at fast_hot
+   Trapezoidal integration with 5 ns steps still stalled three times in the fast_hot trim
+   runs, at the kit buffer that drives inj, where gear with 2 ns steps passed. The trim
+   bench therefore runs a stalled transient once more with gear and 2 ns steps, and fails
+   if that stalls too. The signoff decks have no such second attempt; none of their runs
+   stalled in the last whole run.
+
 Too few counts at 4 uA at slow_cold
    Cref is 10 % larger at cap wcs, so 4 uA gives only 3.65 counts a microsecond, and the
    first convert run at slow_cold had 37 counts where the measurement needs 40, and 9
@@ -121,8 +128,10 @@ Too few counts at 4 uA at slow_cold
 CPU time of the benches
 -----------------------
 
-Wall time of each ngspice run, one thread each, in the last whole `signoff run` on 8 cores
-with every core busy (schematic). The whole run took 23 minutes and 110 CPU-minutes.
+Wall time of each ngspice run, one thread each, in a whole `signoff run` on 8 cores with
+every core busy (schematic). That run took 23 minutes and 110 CPU-minutes. The last whole
+run, with trim runs lengthened to 15.8 us, took 35 minutes, so CI misses its 30 minute aim;
+the longest benches (trim, power) are now listed first so that they start first.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +146,8 @@ with every core busy (schematic). The whole run took 23 minutes and 110 CPU-minu
      - 32 us, 10 us ramp, then 0.5 uA and 4 uA
      - 5.2 min
    * - trim, each corner
-     - two or three runs of 14 us at 27 C, then the convert run at the corner
-     - 12 min at typical
+     - two or three runs of 15.8 us at 27 C, then the convert run at the corner
+     - 12 to 20 min
    * - power
      - 5.4 us at 4 uA, sequencer at transistor level (about 1500 devices)
      - 17 min

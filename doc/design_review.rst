@@ -21,10 +21,10 @@ R1 to R3.
      - serious
      - The precharge switch Sp holds iin at vcm in reset and isolate. Sin and Sp switch
        break-before-make (hc_drive). Sp settles 65 pF to 0.1 % in 1.36 us at slow_cold.
-     - The convert bench starts at power-on with every converter node at 0 V and counts
-       after reset. The 10 us vdda ramp case with Cs at 0 V, and the 100 us reset at
-       4 uA with 9 pF, are not built yet (signoff/pending). The reset-mode phase margin is
-       printed by the loop bench (pm_reset_deg).
+     - The powerup bench: a 10 us vdda ramp with Cs at 0 V (65 pF) and 4 uA, then counts
+       after reset, held to 0.88 to 1.12 pC (row powerup_count, typical). The 9 pF case and
+       the 100 us reset at 4 uA with 9 pF are not built yet (signoff/pending). The
+       reset-mode phase margin is printed by the loop bench (pm_reset_deg).
    * - DR2
      - The repeat decision read a comparator sample taken before the injection, giving two
        injections per crossing at low current, or a three-clock spacing at full scale.

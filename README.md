@@ -32,9 +32,7 @@ While the comparator stays high it injects on every second clock, so full scale 
 
 Every figure below comes from the transistor-level schematic with estimated wire loads and
 the sequencer co-simulated in Icarus, from one whole `signoff run signoff/hyalinecharge.toml`
-(the power row from the sequencer's synthesised netlist at transistor level), except the
-trim rows, which come from `signoff sim ... trim` at each corner after the trim runs were
-lengthened. No layout is
+(the power row from the sequencer's synthesised netlist at transistor level). No layout is
 drawn yet, so nothing here is extracted. signoff/pending lists every figure that is not met
 and every part that is not built.
 
@@ -43,8 +41,8 @@ and every part that is not built.
 | charge per count at 0.5 uA, code 16 | 0.95 to 1.05 pC at typical; 0.88 to 1.12 pC | 0.9999 pC | 1.0959 pC | 0.9040 pC | convert |
 | charge per count at 4 uA against 0.5 uA | +-3 % | 0.43 % | 0.55 % | 0.46 % | convert |
 | the same, 8 mismatch samples at typical | +-3 % | 0.42 to 0.59 % | | | convert |
-| charge per count after trim, 0.5 uA (code) | 0.98 to 1.02 pC | 0.9999 pC (16) | 0.9974 pC (7) | not run yet | trim |
-| charge per count after trim, 4 uA | 0.98 to 1.02 pC | 1.0051 pC | 1.0038 pC | not run yet | trim |
+| charge per count after trim, 0.5 uA (code chosen) | 0.98 to 1.02 pC | 0.9999 pC (16) | 0.9974 pC (7) | 0.9943 pC (26) | trim |
+| charge per count after trim, 4 uA | 0.98 to 1.02 pC | 1.0042 pC | 1.0038 pC | 0.9977 pC | trim |
 | summing-node leakage at 55 C | 10 fA at fast_hot | | | 7.39 fA | leak |
 | loop phase margin, Cs 9 to 65 pF | at least 50 deg | 122 to 125 deg | 119 to 121 deg | 123 to 126 deg | loop |
 | bias settling after a 10 us ramp | 20 us | 9.39 us | 9.32 us | 9.58 us | startup |
