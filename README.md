@@ -63,19 +63,22 @@ and only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every m
 pending list. It also needs ngspice 45 with OSDI, Icarus Verilog, Yosys with read_slang and
 the IHP SG13G2 kit under `$PDK_ROOT`.
 
-Set up and run the converter at one corner:
+Set up and run the converter at one corner (the venv's python3 also serves the benches'
+post-processing):
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-make sim BENCH=convert CORNER=typical PYTHON=build/venv/bin/python
+python3 -m venv build/venv && . build/venv/bin/activate && pip install -r requirements.txt
+make sim BENCH=convert CORNER=typical
 ```
 
 Run the tests:
 
 ```
-make test PYTHON=build/venv/bin/python
+make test
 ```
 
+`make block BENCH=ota_ac CORNER=slow_cold` runs one of the blocks' own benches
+(tb/blocks/blocks.toml).
 `make signoff` runs the whole sign-off, and `.ci/run` does all of the above as CI does.
 
 ## Layout of the repository
