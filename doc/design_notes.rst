@@ -129,10 +129,10 @@ CPU time of the benches
 -----------------------
 
 Wall time of each ngspice run, one thread each, in a whole `signoff run` on 8 cores with
-every core busy (schematic). That run took 23 minutes and 110 CPU-minutes. The last whole
-run, with trim runs lengthened to 15.8 us, took 35 to 40 minutes, so CI misses its 30 minute aim.
-The power run (17 minutes) starts only after the convert samples, and the order of the
-benches in the configuration does not change that.
+every core busy (schematic). That run took 23 minutes and 110 CPU-minutes. With the trim
+runs lengthened to 15.8 us, the whole run in CI takes 35 to 40 minutes, over the 30 minute
+aim. The power run (17 minutes) starts only after the convert samples, and the order of
+the benches in the configuration does not change that.
 
 .. list-table::
    :header-rows: 1
