@@ -61,12 +61,20 @@ def transient(stop, max_step=None):
     return f"tran {match.group(1)} {stop:g} {match.group(2)} {step}{match.group(4)}"
 
 
+SEQUENCER = ROOT / "build" / "rtl" / "hc_sequencer.vvp"
+# ngspice lowercases a model card's strings, so the sequencer is linked into each run
+# folder under a lowercase name and reached by a relative path
+SEQUENCER_LINK = "sequencer.vvp"
+
+
 def body(overrides):
     """The convert deck without its title and control block, with parameters set."""
     lines = DECK.read_text().splitlines()[1:]
     text = "\n".join(lines)
     text = text[:text.index(".control")]
-    text = text.replace("$ROOT", str(ROOT))
+    text = text.replace("$ROOT/build/rtl/hc_sequencer.vvp", f"./{SEQUENCER_LINK}")
+    if "$ROOT" in text:
+        raise BenchError(f"{DECK} names a file under $ROOT other than the sequencer")
     text = re.sub(r"^\.include\s+(\S+)",
                   lambda m: f".include {(DECK.parent / m.group(1)).resolve()}", text, flags=re.M)
     out = []
@@ -96,10 +104,17 @@ def simulate(work, header, netlist, name, overrides, temp, t_stop, options, max_
         ".end",
     ]) + "\n"
     (work / "run.sp").write_text(deck)
+    if not SEQUENCER.exists():
+        raise BenchError(f"no {SEQUENCER}: run make build first")
+    link = work / SEQUENCER_LINK
+    if not link.exists():
+        link.symlink_to(SEQUENCER)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
                             text=True)
     log = result.stdout + result.stderr
     (work / "run.log").write_text(log)
+    if "co-simulator" in log or "Unable to open input file" in log:
+        raise BenchError(f"the sequencer did not load in {work}")
     return result.returncode == 0 and "simulation(s) aborted" not in log
 
 
