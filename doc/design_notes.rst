@@ -119,6 +119,13 @@ Stalls in the trim runs at fast_hot
    if that stalls too. The signoff decks have no such second attempt; none of their runs
    stalled in the last whole run.
 
+Trim bench lost the sequencer in a folder with capitals
+   ngspice lowercases the strings of a model card, so the trim bench's absolute path to the
+   sequencer's image failed in a clone whose folder name had capitals. The co-simulation
+   then ran with no sequencer, no injection happened, and the bench failed for want of
+   counts. The bench now links the image into each run folder under a lowercase name, and
+   fails at once when ngspice reports that the co-simulation did not load.
+
 Too few counts at 4 uA at slow_cold
    Cref is 10 % larger at cap wcs, so 4 uA gives only 3.65 counts a microsecond, and the
    first convert run at slow_cold had 37 counts where the measurement needs 40, and 9
