@@ -20,11 +20,17 @@ RESET_SETTLE = 2e-6
 STEP_SETTLE = 1e-6
 MIN_COUNTS_LOW = 10
 MIN_COUNTS_HIGH = 40
+NOMINAL_CHARGE = 1e-12
+
+
+def double_gap(current):
+    """Interval below which two counts at a steady current are one crossing counted twice."""
+    return min(1e-6, 0.5 * NOMINAL_CHARGE / current)
 
 
 def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH, measure_low=True):
     """Figures of a run; measure_low=False uses the low current for Cf alone."""
-    for key in ("i_low", "i_high", "t_step", "csrc", "t_release"):
+    for key in ("i_low", "i_high", "t_step", "t_stop", "csrc", "t_release"):
         if key not in params:
             raise MeasurementError(f"deck parameter {key} not found")
     columns = read_wrdata(trace_path, SIGNALS)
@@ -36,10 +42,10 @@ def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH, measure_low=Tru
     low_start = params["t_release"] + RESET_SETTLE
     low_stop = params["t_step"]
     low_edges = edges[(edges >= low_start) & (edges <= low_stop)]
-    cf = feedback_capacitance(trace, low_edges, params["i_low"])
+    cf = feedback_capacitance(trace, low_edges, params["i_low"], c_node)
 
     high = charge_per_count(trace, params["i_high"], cf, c_node,
-                            params["t_step"] + STEP_SETTLE, trace.time[-1],
+                            params["t_step"] + STEP_SETTLE, params["t_stop"],
                             min_counts_high, CLOCK, threshold)
 
     high_edges = edges[edges >= params["t_step"] + STEP_SETTLE]
@@ -50,7 +56,8 @@ def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH, measure_low=Tru
         "cf_pf": cf * 1e12,
         "n4": high.counts,
         "bound4_pct": high.bound_pct,
-        "min_gap4_clocks": float(np.diff(high_edges).min() / CLOCK),
+        # to 1 ns, so that a two-clock gap does not read 1.99998 from the edge timing
+        "min_gap4_clocks": round(float(np.diff(high_edges).min() / CLOCK), 2),
     }
     if not measure_low:
         return figures
@@ -62,8 +69,8 @@ def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH, measure_low=Tru
         "q_step_pct": step_error_pct(low.charge, high.charge),
         "n05": low.counts,
         "bound05_pct": low.bound_pct,
-        # one injection per crossing: no two counts closer than 1 us at the low current
-        "double_05": int(np.count_nonzero(np.diff(low_edges) < 1e-6)),
+        # one injection per crossing: no two counts closer than half the nominal interval
+        "double_05": int(np.count_nonzero(np.diff(low_edges) < double_gap(params["i_low"]))),
     })
     return figures
 

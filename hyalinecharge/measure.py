@@ -6,8 +6,9 @@ balance on the summing node gives
     k Q = I (t_b - t_a) + Cf delta(v_sum - v_out) + C_node delta(v_sum)
 
 with the integrator's state sampled at each edge, just before the injection
-moves any charge. Cf comes from the slope of out in quiet stretches of a
-low-current run, where the tails of earlier injections have died away.
+moves any charge. Cf comes from the slope of out in quiet stretches, where
+the tails of earlier injections have died away, or at higher currents from
+the charge balance of each stretch between injections.
 """
 
 from dataclasses import dataclass
@@ -22,6 +23,8 @@ class MeasurementError(Exception):
 
 # Share of Cf and C_node assumed unknown in the printed bound
 STATE_TOLERANCE = 0.10
+# a trace may end this much before the window's end and still count as whole
+END_TOLERANCE = 1e-12
 
 
 @dataclass
@@ -73,29 +76,51 @@ def sample(time, signal, at):
     return np.interp(at, time, signal)
 
 
-def feedback_capacitance(trace, edges, current, settle=1e-6, guard=50e-9):
-    """Cf = I / slope of out, taken only where the last injection lies at least
-    settle behind, so that its settling tail does not bend the slope."""
+def feedback_capacitance(trace, edges, current, c_node, settle=1e-6, guard=50e-9,
+                         inject=100e-9, switch_guard=20e-9):
+    """Cf from the stretches between injections.
+
+    Where the last injection lies at least settle behind, Cf = I / slope of
+    (out - sum). At higher currents no such stretch exists, so each stretch
+    from the end of an injection to the next one gives Cf from its own charge
+    balance, Cf = (I dt + C_node d(sum)) / d(out - sum), which holds through
+    the settling tail.
+    """
     if current <= 0:
         raise MeasurementError("Cf needs a positive current")
-    slopes = []
+    slopes, balances = [], []
     for start, stop in zip(edges[:-1], edges[1:]):
-        t0, t1 = start + settle, stop - guard
-        if t1 - t0 < 0.2e-6:
+        t1 = stop - guard
+        if t1 - (start + settle) >= 0.2e-6:
+            window = (trace.time >= start + settle) & (trace.time <= t1)
+            if np.count_nonzero(window) >= 5:
+                slopes.append(np.polyfit(trace.time[window],
+                                         trace.out[window] - trace.sum[window], 1)[0])
+                continue
+        # S2 opens a few ns after inj falls, and nothing moves before inj rises again
+        t0, t1 = start + inject + switch_guard, stop - switch_guard / 2
+        if t1 - t0 < switch_guard:
             continue
-        window = (trace.time >= t0) & (trace.time <= t1)
-        if np.count_nonzero(window) < 5:
-            continue
-        slope = np.polyfit(trace.time[window], trace.out[window] - trace.sum[window], 1)[0]
-        slopes.append(slope)
-    if not slopes:
-        raise MeasurementError(f"no stretch of at least {settle * 1e6:.2g} us after an "
-                               "injection to take Cf from")
-    slope = float(np.median(slopes))
-    if slope <= 0:
-        raise MeasurementError(f"out falls between injections (slope {slope:.3g} V/s): "
+        v_sum = sample(trace.time, trace.sum, [t0, t1])
+        v_out = sample(trace.time, trace.out, [t0, t1])
+        d_feedback = (v_out[1] - v_sum[1]) - (v_out[0] - v_sum[0])
+        balances.append((d_feedback, current * (t1 - t0) + c_node * (v_sum[1] - v_sum[0])))
+    if slopes:
+        slope = float(np.median(slopes))
+        if slope <= 0:
+            raise MeasurementError(f"out falls between injections (slope {slope:.3g} V/s): "
+                                   "wrong current sign or swapped signals")
+        return current / slope
+    if not balances:
+        raise MeasurementError("no stretch between injections to take Cf from")
+    # least squares over every stretch, so that a stretch where out - sum hardly moves
+    # (the OTA still pulling out down after an injection) carries little weight
+    d_feedback, charge = np.array(balances).T
+    cf = float(np.dot(d_feedback, charge) / np.dot(d_feedback, d_feedback))
+    if not cf > 0:
+        raise MeasurementError(f"Cf of {cf:.3g} F from the charge balance: "
                                "wrong current sign or swapped signals")
-    return current / slope
+    return cf
 
 
 def charge_per_count(trace, current, cf, c_node, start, stop, min_counts, period,
@@ -105,7 +130,7 @@ def charge_per_count(trace, current, cf, c_node, start, stop, min_counts, period
         raise MeasurementError(f"bad capacitances Cf={cf!r}, C_node={c_node!r}")
     if current <= 0:
         raise MeasurementError(f"current must be positive, got {current!r}")
-    if trace.time[-1] < stop:
+    if trace.time[-1] < stop - END_TOLERANCE:
         raise MeasurementError(f"trace ends at {trace.time[-1] * 1e6:.3f} us, before "
                                f"the window's end at {stop * 1e6:.3f} us")
     if threshold is None:

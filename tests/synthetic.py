@@ -14,8 +14,12 @@ CLOCK = 100e-9
 
 
 def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
-        t_release=1e-6, step=1e-9, inject_time=20e-9):
-    """currents: list of (start time, current). Returns a dict of arrays."""
+        t_release=1e-6, step=1e-9, inject_time=20e-9, hold_reset=False, iin_reset=VCM):
+    """currents: list of (start time, current). Returns a dict of arrays.
+
+    With hold_reset the integrator sits at vcm until integrate begins, 16 clocks
+    after t_release, and the source capacitance sits at iin_reset until then; closing
+    the input switch shares its charge with the summing node."""
     omega = 2 * math.pi * gbw
     n = int(round(t_stop / step)) + 1
     time = np.arange(n) * step
@@ -25,14 +29,25 @@ def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
     v_sum = np.full(n, VCM)
     v_out = np.full(n, VCM)
     inj = np.zeros(n)
+    v_iin = np.full(n, iin_reset if hold_reset else VCM)
+    enable = np.zeros(n)
     clocks_per_step = CLOCK / step
+    t_integrate = t_release + 16 * CLOCK
+    dumped = False
 
     inject_steps = int(round(inject_time / step))
     state, sample, inject_left = "idle", False, 0
     s, o = VCM, VCM
     for k in range(1, n):
         t = time[k]
-        edge = (k % int(round(clocks_per_step))) == 0 and t > t_release + 16 * CLOCK
+        edge = (k % int(round(clocks_per_step))) == 0 and t > t_integrate
+        enable[k] = 1.2 if t >= t_integrate else 0.0
+        if hold_reset and t < t_integrate:
+            v_sum[k], v_out[k] = VCM, VCM
+            continue
+        if hold_reset and not dumped:
+            s += c_node * (iin_reset - VCM) / (cf + c_node)
+            dumped = True
         if edge:
             high = o > VTH
             if state == "inject":
@@ -61,8 +76,8 @@ def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
         d_sum = (i_inj - current[k] + cf * d_out / step) * step / (cf + c_node)
         s += d_sum
         o += d_out
-        v_sum[k], v_out[k] = s, o
-    return {"time": time, "inj": inj, "out": v_out, "sum": v_sum}
+        v_sum[k], v_out[k], v_iin[k] = s, o, s
+    return {"time": time, "inj": inj, "out": v_out, "sum": v_sum, "en": enable, "iin": v_iin}
 
 
 def write_wrdata(path, trace, names=("inj", "out", "sum", "comp", "iin", "overload")):

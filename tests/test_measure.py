@@ -10,7 +10,10 @@ from hyalinecharge.measure import (MeasurementError, Trace, charge_per_count,
 from hyalinecharge.spice import deck_params, number, read_wrdata
 
 STEP = 30.6e-6
-PARAMS = {"i_low": 0.5e-6, "i_high": 4e-6, "t_step": STEP, "csrc": 65e-12, "t_release": 1e-6}
+STOP = 42.5e-6
+PARAMS = {"i_low": 0.5e-6, "i_high": 4e-6, "t_step": STEP, "t_stop": STOP, "csrc": 65e-12,
+          "t_release": 1e-6}
+C_NODE = 65.1e-12
 
 
 def make(charge, gbw=45e6, **kwargs):
@@ -48,15 +51,43 @@ def test_one_injection_per_crossing_at_low_current(tmp_path):
 
 
 def test_cf_from_quiet_stretches_not_from_settling_tails():
-    # At 4 uA the tail of each injection is still on out, so its slope
-    # reads about three times Cf. The low-current stretches give Cf.
+    # At 4 uA the tail of each injection is still on out, so its slope alone
+    # reads about three times Cf. The low-current stretches give Cf by slope,
+    # the 4 uA ones by the charge balance of each stretch.
     trace = as_trace(make(1e-12, gbw=45e6))
     edges = rising_edges(trace.time, trace.inj, 0.6)
     low = edges[(edges > 3e-6) & (edges < STEP)]
-    assert feedback_capacitance(trace, low, 0.5e-6) == pytest.approx(2e-12, rel=0.01)
+    assert feedback_capacitance(trace, low, 0.5e-6, C_NODE) == pytest.approx(2e-12, rel=0.01)
     high = edges[edges > STEP + 1e-6]
-    with pytest.raises(MeasurementError):
-        feedback_capacitance(trace, high, 4e-6)
+    window = (trace.time > high[3] + 150e-9) & (trace.time < high[4] - 50e-9)
+    slope = np.polyfit(trace.time[window], (trace.out - trace.sum)[window], 1)[0]
+    assert abs(4e-6 / slope / 2e-12 - 1) > 0.2
+    assert feedback_capacitance(trace, high, 4e-6, C_NODE) == pytest.approx(2e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("current", [1e-6, 1.5e-6, 2.25e-6, 4e-6])
+def test_cf_at_any_current(current):
+    data = synthetic.run(1.003e-12, [(0, current)], t_stop=12e-6, gbw=32e6)
+    trace = as_trace(data)
+    edges = rising_edges(trace.time, trace.inj, 0.6)
+    edges = edges[edges > 4e-6]
+    assert feedback_capacitance(trace, edges, current, C_NODE) == pytest.approx(2e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("low", [0.1e-6, 1.2e-6, 2.25e-6])
+def test_charge_with_low_current_above_one_microampere(tmp_path, low):
+    # 0.1 uA needs a long first part for its ten counts
+    step = 120e-6 if low < 0.2e-6 else 16e-6
+    stop = step + 12e-6
+    data = synthetic.run(0.97e-12, [(0, low), (step, 4e-6)], t_stop=stop)
+    params = dict(PARAMS, i_low=low, t_step=step, t_stop=stop)
+    figures = convert.analyse(write(tmp_path, data), params)
+    assert figures["q05_pc"] == pytest.approx(0.97, rel=1e-3)
+    assert figures["q4_pc"] == pytest.approx(0.97, rel=1e-3)
+    # above about 1 uA the comparator can still be high at the end of an injection, and a
+    # repeat two clocks later is the converter's normal full-rate behaviour
+    if low < 1e-6:
+        assert figures["double_05"] == 0
 
 
 def test_state_terms_matter():
@@ -81,14 +112,16 @@ def test_wrong_current_sign_gives_no_figure():
     trace = as_trace(data)
     edges = rising_edges(trace.time, trace.inj, 0.6)
     with pytest.raises(MeasurementError):
-        feedback_capacitance(trace, edges[edges < STEP], 0.5e-6)
+        feedback_capacitance(trace, edges[edges < STEP], 0.5e-6, C_NODE)
+    with pytest.raises(MeasurementError):
+        feedback_capacitance(trace, edges[edges > STEP + 1e-6], 4e-6, C_NODE)
     with pytest.raises(MeasurementError):
         charge_per_count(trace, -0.5e-6, 2e-12, 65e-12, 3e-6, STEP, 10, 100e-9)
 
 
 def test_too_few_counts(tmp_path):
     data = make(1e-12, t_stop=20e-6)
-    params = dict(PARAMS, t_step=19e-6)
+    params = dict(PARAMS, t_step=19e-6, t_stop=20e-6)
     with pytest.raises(MeasurementError, match="counts"):
         convert.analyse(write(tmp_path, data), params)
 
@@ -99,6 +132,15 @@ def test_truncated_trace(tmp_path):
     short = {k: v[cut] for k, v in data.items()}
     with pytest.raises(MeasurementError):
         convert.analyse(write(tmp_path, short), PARAMS)
+
+
+def test_trace_that_stops_before_t_stop(tmp_path):
+    # enough counts at 4 uA, but the run stopped 0.5 us short of the deck's t_stop
+    data = make(1e-12)
+    params = dict(PARAMS, t_stop=STOP + 0.5e-6)
+    with pytest.raises(MeasurementError, match="trace ends"):
+        convert.analyse(write(tmp_path, data), params)
+    assert convert.analyse(write(tmp_path, data), PARAMS)["n4"] >= 40
 
 
 def test_all_counts_at_ceiling():
