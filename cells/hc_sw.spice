@@ -6,7 +6,7 @@
 
 * input
 XMsin iin in_en sum vss sg13_hv_nmos w=1u l=0.45u ng=1  $ both diffusions leak while integrating; 4.2 kohm at slow_cold, 4 uA drops 17 mV
-XMsp iin in_en_b vcm vss sg13_hv_nmos w=1.5u l=0.45u ng=2  $ 2.8 kohm at slow_cold settles 65 pF in 16 clocks; iin on the shared drain
+XMsp iin in_en_b vcm vss sg13_hv_nmos w=1.5u l=0.45u ng=2  $ 2.8 kohm at slow_cold; settles 65 pF in 1.8 us at ss, 55 C, inside the 24-clock reset hold; iin on the shared drain
 
 * reset T-switch, mid held at vcm while open
 XMt1 sum rst mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1  $ smallest; Cf bypasses it at high frequency, reset settles in tens of ns

@@ -15,8 +15,10 @@ SIGNALS = ("inj", "out", "sum", "comp", "iin", "overload")
 CLOCK = 100e-9
 # summing-node wiring and switch junctions on top of the source capacitance
 NODE_PARASITIC = 0.1e-12
-# the first counts after reset and after the step are left out of the windows
-RESET_SETTLE = 2e-6
+# Reset holds for 24 clocks after the release's two synchroniser clocks (rtl/hc_sequencer.sv).
+# The low window starts once integrate has begun, the high one 1 us after the step.
+HOLD_CLOCKS = 24
+RESET_SETTLE = (HOLD_CLOCKS + 3) * CLOCK
 STEP_SETTLE = 1e-6
 MIN_COUNTS_LOW = 10
 MIN_COUNTS_HIGH = 40

@@ -2,7 +2,7 @@
 // on a rising and then a falling clock edge, injects one count for one clock
 // when the comparator is high, and decides on a repeat two clocks after an
 // injection began from the sample taken at the end of the inject phase. Reset
-// and every change of isolate hold the integrator in reset for 16 clocks with
+// and every change of isolate hold the integrator in reset for 24 clocks with
 // the input precharged, and 16 repeat decisions in a row raise overload. restart
 // pulses for one clock when integrate or isolate begins, so that a counting
 // window never spans two modes.
@@ -21,7 +21,8 @@ module hc_sequencer (
     output logic restart
 );
 
-    localparam int HOLD_CLOCKS = 16;
+    // Sp needs 1.8 us to settle 65 pF at ss, 55 C and 3.0 V
+    localparam int HOLD_CLOCKS = 24;
     localparam int OVERLOAD_RUN = 16;
 
     // reset release

@@ -16,6 +16,7 @@ CORNERS = {
     "typical": ("tt", 27.0),
     "slow_cold": ("ss", -15.0),
     "fast_hot": ("ff", 55.0),
+    "slow_hot": ("ss", 55.0),
 }
 
 WIDTH = 10e-6

@@ -9,31 +9,35 @@ RPPD = 260.0         # ohm/square
 I_UNIT = 10e-6       # ibias into the diode
 I_PAIR = 20e-6       # each input device
 I_OUT = 160e-6       # second stage
-GBW = 55e6           # typical target, 45 MHz at slow_cold leaves about 20% for the corner
+GBW = 63e6           # typical target; the real bias with res and cap wcs at 55 C takes 22% off
 C_LOAD = 2.1e-12     # Cf, comparator input and wire on out
 
 
 def main():
-    pair = gmid.table("pmos", 0.45e-6)
-    load = gmid.table("nmos", 2e-6)
-    second = gmid.table("nmos", 1e-6)
+    pair = gmid.table("pmos", 0.6e-6)
+    load = gmid.table("nmos", 1.5e-6)
+    second = gmid.table("nmos", 0.9e-6)
     mirror = gmid.table("pmos", 1e-6)
 
     rows = []
 
-    # input pair: high gm/ID for gm per current, short L for a small input capacitance
+    # input pair: high gm/ID for gm per current; L = 0.6 um doubles gm/gds over the
+    # minimum length, which buys back the gain that the shorter mirror gives up
     w_pair = pair.width(15, I_PAIR)
     gm1 = 15 * I_PAIR
-    rows.append(("XM1, XM2", w_pair, 0.45, f"gm/ID 15 at {I_PAIR * 1e6:.0f} uA, gm {gm1 * 1e3:.2f} mS"))
+    rows.append(("XM1, XM2", w_pair, 0.6, f"gm/ID 15 at {I_PAIR * 1e6:.0f} uA, gm {gm1 * 1e3:.2f} mS"))
 
-    # mirror load: long L for the first stage's gain
+    # mirror load: L = 1.5 um rather than 2 um, because its gate capacitance sets the
+    # mirror pole, which cost about 9 degrees of phase margin at fast_hot
     w_load = load.width(9.5, I_PAIR)
-    rows.append(("XM3, XM4", w_load, 2, f"gm/ID 9.5, gm/gds {load.at(9.5)['gm_gds']:.0f}"))
+    rows.append(("XM3, XM4", w_load, 1.5, f"gm/ID 9.5, gm/gds {load.at(9.5)['gm_gds']:.0f}, "
+                 f"fT {load.at(9.5)['ft'] / 1e6:.0f} MHz"))
 
-    # second stage: L = 1 um keeps its gate capacitance off the first stage output
+    # second stage: its gate capacitance on the first stage output pulls the output pole
+    # down, so L = 0.9 um rather than 1 um, which still leaves A0 above 82 dB
     w_out = second.width(10, I_OUT)
     gm6 = 10 * I_OUT
-    rows.append(("XM6", w_out, 1, f"gm/ID 10 at {I_OUT * 1e6:.0f} uA, Vgs {second.at(10)['vgs']:.2f} V "
+    rows.append(("XM6", w_out, 0.9, f"gm/ID 10 at {I_OUT * 1e6:.0f} uA, Vgs {second.at(10)['vgs']:.2f} V "
                  f"against {load.at(9.5)['vgs']:.2f} V on XM4"))
 
     # pMOS mirror from the 10 uA diode, low gm/ID for a quiet current source

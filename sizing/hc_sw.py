@@ -12,6 +12,8 @@ from sizing import gmid
 VCM = 1.5
 LENGTH = 0.45e-6
 WIDTHS = (0.5e-6, 1e-6, 2e-6, 4e-6)
+CLOCK = 100e-9
+HOLD_CLOCKS = 24      # rtl/hc_sequencer.sv
 
 DECK = """switch {kind} at {corner}
 .lib {models}/cornerMOShv.lib mos_{process}
@@ -88,17 +90,27 @@ def main():
     # Sp settles 65 pF to 0.1 % in 16 clocks: 7 R C <= 1.6 us, with 20 % margin
     r_sp = 0.8 * 1.6e-6 / (7 * 65e-12)
     w_sp = round_width(ron_slow * 1e-6 / r_sp)
-    rows = [("Msp", w_sp, 2, "iin", f"R_on <= {r_sp / 1e3:.2f} kohm for 65 pF in 16 clocks, iin on the shared drain")]
+    rows = [("Msp", w_sp, 2, "iin", f"R_on <= {r_sp / 1e3:.2f} kohm for 65 pF in 16 clocks at slow_cold, iin on the shared drain")]
+
+    # R_on is highest at ss and 55 C, so the sequencer's reset hold is set there rather than
+    # by widening Sp, which would add diffusion on iin
+    ron_hot, _ = nmos_switch("slow_hot", 3.0)
+    t_sp = 7 * ron_hot * 1e-6 / w_sp * 65e-12
+    hold = math.ceil(1.2 * t_sp / CLOCK)
+    print(f"Msp settles 65 pF to 0.1 % in {t_sp * 1e6:.2f} us at ss, 55 C, 3.0 V: "
+          f"reset hold of at least {hold} clocks, HOLD_CLOCKS = {HOLD_CLOCKS}")
+    if hold > HOLD_CLOCKS:
+        raise ValueError(f"HOLD_CLOCKS = {HOLD_CLOCKS} is shorter than the {hold} clocks Sp needs")
 
     # S2 passes 1 pC from 1.15 pF: R_on C of about 5 ns, sum on the shared drain
     w_s2 = round_width(ron_slow * 1e-6 / (5e-9 / 1.15e-12))
     rows.append(("Ms2", w_s2, 2, "sum", "R_on x 1.15 pF about 5 ns at slow_cold"))
 
     # Sin carries 4 uA only; its width is set by the leakage of its two diffusions, not R_on
-    rows.append(("Msin", 1e-6, 1, "sum, iin", "both diffusions count, 4 uA drops under 20 mV"))
+    rows.append(("Msin", 1e-6, 1, "sum, iin", "both diffusions count, 4 uA drops 17 mV at slow_cold and 20 mV at ss, 55 C"))
 
     # T-switch is bypassed by Cf above a few MHz, so the smallest practical width
-    rows.append(("Mt1", 0.5e-6, 1, "sum", "reset settling 2 R_on Cf well under 1.6 us"))
+    rows.append(("Mt1", 0.5e-6, 1, "sum", "reset settling 2 R_on Cf well under the 2.4 us hold"))
     rows.append(("Mt2", 0.5e-6, 1, "", "matches Mt1"))
     rows.append(("Mt3", 0.5e-6, 1, "", "holds mid at vcm against fA"))
     # S1 mirrors S2: the charge its gate couples into crt as it opens then cancels that of S2

@@ -11,13 +11,15 @@ import numpy as np
 VCM = 1.5
 VTH = 2.0
 CLOCK = 100e-9
+# reset hold of rtl/hc_sequencer.sv
+HOLD_CLOCKS = 24
 
 
 def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
-        t_release=1e-6, step=1e-9, inject_time=20e-9, hold_reset=False, iin_reset=VCM):
+        t_release=1e-6, step=1e-9, inject_time=20e-9, hold_reset=True, iin_reset=VCM):
     """currents: list of (start time, current). Returns a dict of arrays.
 
-    With hold_reset the integrator sits at vcm until integrate begins, 16 clocks
+    With hold_reset the integrator sits at vcm until integrate begins, HOLD_CLOCKS
     after t_release, and the source capacitance sits at iin_reset until then; closing
     the input switch shares its charge with the summing node."""
     omega = 2 * math.pi * gbw
@@ -32,7 +34,7 @@ def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
     v_iin = np.full(n, iin_reset if hold_reset else VCM)
     enable = np.zeros(n)
     clocks_per_step = CLOCK / step
-    t_integrate = t_release + 16 * CLOCK
+    t_integrate = t_release + HOLD_CLOCKS * CLOCK
     dumped = False
 
     inject_steps = int(round(inject_time / step))

@@ -10,6 +10,9 @@ module hc_sequencer_tb;
     int restarts = 0;
     logic inj_last = 1'b0;
 
+    // reset hold in clocks, from the settling of Sp on 65 pF
+    localparam int HOLD = 24;
+
     hc_sequencer dut (.*);
 
     always #50 clk = ~clk;
@@ -60,11 +63,12 @@ module hc_sequencer_tb;
         #1;
         check(rst_int === 1'b1 && in_en === 1'b0 && inj === 1'b0, "reset state while rst_n is low");
         clocks(3);
+        // two edges to synchronise rst_n, then the hold
         rst_n = 1'b1;
-        clocks(17);
-        check(rst_int === 1'b1, "reset still held 17 clocks after rst_n rose");
-        clocks(2);
-        check(rst_int === 1'b0 && in_en === 1'b1, "integrate after the hold");
+        clocks(HOLD + 1);
+        check(rst_int === 1'b1 && in_en === 1'b0, $sformatf("reset still held %0d clocks after rst_n rose", HOLD + 1));
+        clocks(1);
+        check(rst_int === 1'b0 && in_en === 1'b1, $sformatf("integrate %0d clocks after rst_n rose", HOLD + 2));
         check(restarts == 1, "one restart pulse when integrate begins");
 
         // a short crossing, the comparator falling base the end of the inject phase
@@ -113,10 +117,13 @@ module hc_sequencer_tb;
 
         // isolate passes through reset on the way in and on the way out
         base = restarts;
+        // two edges to synchronise isolate, one to take the mode, then the hold
         isolate = 1'b1;
         clocks(4);
         check(rst_int === 1'b1 && in_en === 1'b0, "reset on entering isolate");
-        clocks(18);
+        clocks(HOLD - 2);
+        check(rst_int === 1'b1, $sformatf("isolate: reset still held %0d clocks after the mode changed", HOLD - 1));
+        clocks(1);
         check(rst_int === 1'b0 && in_en === 1'b0, "isolate: Sin open, not in reset");
         check(restarts == base + 1, "restart when isolate begins");
         base = injections;
@@ -126,8 +133,10 @@ module hc_sequencer_tb;
         base = restarts;
         isolate = 1'b0;
         clocks(4);
-        check(rst_int === 1'b1, "reset on leaving isolate");
-        clocks(18);
+        check(rst_int === 1'b1 && in_en === 1'b0, "reset on leaving isolate");
+        clocks(HOLD - 2);
+        check(rst_int === 1'b1 && in_en === 1'b0, $sformatf("reset still held %0d clocks after leaving isolate", HOLD - 1));
+        clocks(1);
         check(rst_int === 1'b0 && in_en === 1'b1, "integrate again after isolate");
         check(restarts == base + 1, "restart when integrate begins again");
 
