@@ -48,10 +48,18 @@ OTA gain of 77 dB
    L = 2 um. A0 is 82 dB at every corner (tb/blocks/ota_ac.sp).
 
 OTA gain-bandwidth follows the bias
-   With the beta multiplier's 7.8 uA at slow_cold the OTA's GBW is 40.5 MHz against the
-   45 MHz target of the plan (tb/blocks/bias_ota_ac.sp, slow_cold), and 59.6 MHz at
-   fast_hot. The charge_step row at slow_cold shows whether the residual stays inside its
-   budget.
+   The bias is constant-gm, so the input pair's gm goes as 1/R, and Cc is a MIM capacitor.
+   The OTA's GBW therefore goes as 1/(R Cc) and is lowest with res and cap wcs: 40.7 MHz at
+   slow_cold and 39.0 MHz at slow_cold taken to 55 C (tb/blocks/bias_ota_ac.sp), against
+   the 45 MHz that keeps the injection residual inside its budget. Cc went from 0.9 to
+   0.76 pF (sizing target 63 MHz at typical). That alone left 57.7 deg of unity-gain phase
+   margin at fast_hot, so the non-dominant poles were moved up rather than the current
+   raised: the mirror load from L = 2 to 1.5 um, the second stage from 1 to 0.9 um, and the
+   input pair from 0.45 to 0.6 um, which doubles its gm/gds and gives the gain back. Every
+   mirror ratio is unchanged, so the OTA's current and the power row stay where they were.
+   With the real bias: 52.2 MHz at slow_cold, 48.8 MHz at slow_cold and 55 C, 62.3 MHz at
+   typical, 76.2 MHz at fast_hot; PM1 63.9 deg at worst (ff, -15 C, 3.6 V); A0 82.0 dB at
+   worst (bias_ota_ac, schematic).
 
 Comparator hysteresis too small
    With the cross-coupled pMOS at 1.2 times the diode load the hysteresis was 5.4 mV, below
@@ -74,6 +82,15 @@ Sin's on-resistance
    than the whole leakage row. Sin stays at 1 um (3 kohm at typical, 4 kohm at slow_cold),
    which hides Cs from the loop sooner and raises the phase margin.
 
+Sp settling at slow MOS and 55 C
+   Sp was sized to settle 65 pF in a 16-clock reset hold at slow_cold, but the hv nMOS's
+   on-resistance is highest at ss and 55 C, where Sp needs 1.80 us at 3.0 V (and 1.67 us at
+   sf, 55 C). Sin then closed with iin 2.45 mV short of vcm and dumped about 0.16 pC into
+   the first count. A wider Sp would add diffusion on iin, so the sequencer's hold went to
+   24 clocks instead. sw_settle prints the settling time against the hold: 1.80 us against
+   2.4 us (24.9 % margin) at ss, 55 C, 3.0 V. sizing/hc_sw.py checks the hold at that
+   crossing and stops if HOLD_CLOCKS is shorter.
+
 Injected charge 0.2 % low
    S1 (2 um) coupled more gate charge into the floating crt when it opened than S2 (1 um)
    returned. S1 is now the same device as S2, and the constant part of the injection is
@@ -84,6 +101,124 @@ Leak bench operating point
    back to a transient one. The bench keeps gmin at 1e-22 S and takes the figure from the
    terminal currents of every device on sum and iin, printing the holding source's reading
    beside it.
+
+Crossed corners
+---------------
+
+Beyond the three locked corners, each block's shortest bench was run once at the crossings
+that the specification's ranges allow: slow MOS hot and fast MOS cold at both supply ends
+(vdd 3.0 V with vddd 1.08 V, 3.6 V with 1.32 V), sf and fs at the temperature and supply
+ends that stress them, and the passives against the MOS (ss with res and cap bcs, ff with
+res and cap wcs). The corners are in signoff/crossed.toml, whose rows keep every case that
+failed there, and CI runs it (about 2 CPU-minutes). Figures are schematic, from `signoff
+sim signoff/crossed.toml` on the present cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - OTA GBW, MHz
+     - OTA PM1, deg
+     - Sp settle, us
+     - hysteresis, mV
+     - injector gap, ns
+     - loop PM, deg
+     - start-up, us
+   * - ss, 55 C, 3.0 V
+     - 48.8
+     - 71.9
+     - 1.80
+     - 19.4
+     - 1.91
+     - 116.3
+     - 9.23
+   * - ss, 55 C, 3.6 V
+     - 51.9
+     - 72.1
+     - 1.02
+     - 19.4
+     - 1.62
+     - 126.1
+     - 9.49
+   * - ff, -15 C, 3.0 V
+     - 77.1
+     - 64.1
+     - 1.01
+     - 14.5
+     - 1.38
+     - 117.4
+     - 9.39
+   * - ff, -15 C, 3.6 V
+     - 82.5
+     - 63.9
+     - 0.65
+     - 14.5
+     - 1.18
+     - 128.1
+     - 9.61
+   * - sf, -15 C, 3.6 V
+     - 68.7
+     - 67.6
+     - 0.75
+     - 15.1
+     - 1.25
+     - 128.7
+     - 9.57
+   * - sf, 55 C, 3.0 V
+     - 59.7
+     - 68.3
+     - 1.67
+     - 19.2
+     - 1.87
+     - 113.7
+     - 9.26
+   * - fs, -15 C, 3.0 V
+     - 62.2
+     - 68.5
+     - 1.08
+     - 14.5
+     - 1.42
+     - 120.8
+     - 9.36
+   * - fs, 55 C, 3.6 V
+     - 61.6
+     - 69.0
+     - 0.89
+     - 18.5
+     - 1.54
+     - 125.6
+     - 9.53
+   * - ss, -15 C, 3.0 V, res and cap bcs
+     - 73.6
+     - 64.9
+     - 1.36
+     - 15.2
+     - 1.55
+     - 112.8
+     - 9.38
+   * - ff, 55 C, 3.6 V, res and cap wcs
+     - 54.7
+     - 71.6
+     - 0.85
+     - 18.3
+     - 1.47
+     - 129.2
+     - 9.56
+
+The targets are 45 MHz, 60 deg, the 2.4 us reset hold, 10 to 30 mV, 1 ns, 50 deg and
+10 us. No block stopped working at any crossing. Before the fixes above, five cases
+failed: the OTA's GBW at slow_cold, at ss and 55 C at both supplies, and at ff with res
+and cap wcs (39.0 to 43.0 MHz), and Sp within a 16-clock hold at ss, 55 C, 3.0 V and at
+sf, 55 C, 3.0 V. The rows ota_gbw_real_bias and sp_settles_in_hold of signoff/crossed.toml
+keep them. Closest to a target: the injector's smallest phase gap, 1.18 ns at ff, -15 C,
+3.6 V, and bias start-up, 9.61 us there. Sin drops 20.2 mV at 4 uA at ss, 55 C, 3.0 V,
+which moves iin once by about 18 mV at a step from 0.5 to 4 uA (about 1.1 pC into Cs). A
+wider Sin would add diffusion on iin and sum, so it stays.
+
+The comparator's delay (at most 16.8 ns from its trip point at 0.25 V/us), its fall after
+an injection (at most 26.0 ns against 85 ns), the shifters' edges (at most 1.79 ns) and the
+injected charge at code 16 (0.904 to 1.097 pC, following the cap corner alone) were inside
+their targets at every crossing.
 
 Converter
 ---------
