@@ -206,10 +206,10 @@ sim signoff/crossed.toml` on the present cells.
      - 9.56
 
 The targets are 45 MHz, 60 deg, the 2.4 us reset hold, 10 to 30 mV, 1 ns, 50 deg and
-10 us. No block stopped working at any crossing. Before the fixes above, five cases
-failed: the OTA's GBW at slow_cold, at ss and 55 C at both supplies, and at ff with res
-and cap wcs (39.0 to 43.0 MHz), and Sp within a 16-clock hold at ss, 55 C, 3.0 V and at
-sf, 55 C, 3.0 V. The rows ota_gbw_real_bias and sp_settles_in_hold of signoff/crossed.toml
+10 us. No block stopped working at any crossing. Before the fixes above, five crossed
+cases failed: the OTA's GBW at ss and 55 C at both supplies and at ff with res and cap wcs
+(39.0 to 43.0 MHz, and 40.7 MHz at the locked slow_cold), and Sp within a 16-clock hold at
+ss, 55 C, 3.0 V and at sf, 55 C, 3.0 V. The rows ota_gbw_real_bias and sp_settles_in_hold of signoff/crossed.toml
 keep them. Closest to a target: the injector's smallest phase gap, 1.18 ns at ff, -15 C,
 3.6 V, and bias start-up, 9.61 us there. Sin drops 20.2 mV at 4 uA at ss, 55 C, 3.0 V,
 which moves iin once by about 18 mV at a step from 0.5 to 4 uA (about 1.1 pC into Cs). A
