@@ -10,9 +10,13 @@ BENCH ?= convert
 CORNER ?= typical
 RTL := build/rtl
 
-.PHONY: build sizing sim block test signoff clean
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_VENV := build/layout-venv
+CORE_GDS := build/gds/hc_core.gds
 
-build: $(RTL)/hc_sequencer.vvp $(RTL)/hc_sequencer.syn.spice
+.PHONY: build sizing sim block test signoff clean layout layout-png
+
+build: $(RTL)/hc_sequencer.vvp $(RTL)/hc_sequencer.syn.spice layout
 
 $(RTL)/hc_sequencer.vvp: rtl/hc_sequencer.sv
 	mkdir -p $(RTL)
@@ -24,6 +28,19 @@ $(RTL)/hc_sequencer.syn.v: rtl/hc_sequencer.sv syn/hc_sequencer.tcl
 
 $(RTL)/hc_sequencer.syn.spice: $(RTL)/hc_sequencer.syn.v syn/spice_netlist.py
 	$(PYTHON) syn/spice_netlist.py $< $(STDCELL_SPICE) $@
+
+# hc_core layout: kit PCells through the kit's klayout module, gdstk from PyPI
+$(LAYOUT_VENV)/bin/python:
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_VENV)/bin/pip install -q --disable-pip-version-check gdstk==1.0.2
+
+$(CORE_GDS): layout/hc_core.py cells/hc_core.spice cells/hc_ota.spice cells/hc_sw.spice cells/hc_cref.spice | $(LAYOUT_VENV)/bin/python
+	$(LAYOUT_VENV)/bin/python layout/hc_core.py
+
+layout: $(CORE_GDS)
+
+layout-png: $(CORE_GDS)
+	klayout -zz -r layout/hc_core_png.py -rd gds=$(CORE_GDS) -rd png=doc/hc_core_layout.png -rd width=1000
 
 sizing:
 	$(PYTHON) -m sizing
@@ -38,7 +55,7 @@ signoff: build
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf build/rtl build/sizing build/signoff
+	rm -rf build/rtl build/sizing build/signoff build/gds
 
 block:
 	signoff sim tb/blocks/blocks.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/blocks/$(BENCH)

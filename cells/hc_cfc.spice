@@ -1,6 +1,6 @@
 * hc_cfc: analog part of the converter
 .subckt hc_cfc iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd vss
-Xcore iin out vcm ib_ota rst_h rst_b sin sp s1 s2 lm l0 l1 l2 l3 l4 vdda vss hc_core
+Xcore iin out out vcm ib_ota rst_h rst_b sin sp s1 s2 lm l0 l1 l2 l3 l4 vdda vss hc_core
 Xinj inj_h t0 t1 t2 t3 t4 s1 s2 lm l0 l1 l2 l3 l4 vchg vcm vdda vss hc_injector
 Xcmp out vth comp_h ib_cmp vdda vss hc_comparator
 Xbias ib_ota ib_cmp vdda vss hc_bias

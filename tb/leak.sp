@@ -1,84 +1,48 @@
 * leak: current into the summing node held at 1.5 V, integrate state
 .include ../cells/hc_core.spice
 
-Vdd vdda 0 {vdd}
-Vcm vcm_src 0 1.5
+* The bench's ground is vcm, so that sum and iin sit near 0 V. cap_cmim has a 55 mohm
+* series resistor, which ties Cf's inner node to sum with 18 S; at 1.5 V the rounding
+* of that node alone (18 S x 1.5 V x 2.2e-16) is several fA, and the operating point
+* never converges at an abstol below the figure. Near 0 V the rounding vanishes.
+Vss vss 0 -1.5
+Vdd vdda vss {vdd}
+Vcm vcm_src 0 0
 Rcm vcm_src vcm 50
 Ccm vcm 0 100n
-Ibias ib_ota 0 10u
+Ibias ib_ota vss 10u
 
-* Sin closed, Sp open, T-switch open with mid at vcm, S2 open, S1 closed, plates at vcm
-Von on 0 {vdd}
-Xcore iin out vcm ib_ota 0 on on 0 on 0 vcm vcm vcm vcm vcm vcm vdda 0 hc_core
+* Sin closed, Sp open, T-switch open with mid at vcm, S2 open, S1 closed, plates at vcm.
+* The OTA output and out are held at vcm, so the OTA needs no loop around it.
+Von on vss {vdd}
+Xcore iin out out vcm ib_ota vss on on vss on vss vcm vcm vcm vcm vcm vcm vdda vss hc_core
+Vout out 0 0
 
-* Hold iin, and through Sin the summing node, at 1.5 V. The source follows out weakly,
-* so that the open-loop OTA settles with out near vcm and not at a rail.
-Ehold hold 0 vol='1.5 + 0.01*(v(out) - 1.5)'
-Vmeter hold iin 0
+* iin, and through Sin the summing node, held at vcm; positive = charge lost from the node
+Vmeter 0 iin 0
 
-* The operating point does not converge with abstol below about 1e-13 A (1e-16 A without
-* the OTA), and at 1e-12 A the holding source reads within a few fA only. We take the figure
-* from the terminal currents of every device on sum and iin instead, which depend on the node
-* voltages alone, and print the source's reading beside it.
-.option gmin=1e-22 reltol=1e-6 vntol=1e-9
+.option gmin=1e-22 abstol=1e-20 reltol=1e-6 vntol=1e-12
 .control
 set num_threads=1
-save all @n.xcore.xsw.xmsin.nsg13_hv_nmos[ide] @n.xcore.xsw.xmsin.nsg13_hv_nmos[ise]
-+ @n.xcore.xsw.xmsp.nsg13_hv_nmos[ide] @n.xcore.xsw.xmt1.nsg13_hv_nmos[ide]
-+ @n.xcore.xsw.xms2.nsg13_hv_nmos[ide] @n.xcore.xota.xm1.nsg13_hv_pmos[ige]
-+ @n.xcore.xsw.xmsin.nsg13_hv_nmos[as] @n.xcore.xsw.xmsin.nsg13_hv_nmos[ad]
-+ @n.xcore.xsw.xmsin.nsg13_hv_nmos[ps] @n.xcore.xsw.xmsin.nsg13_hv_nmos[pd]
-+ @n.xcore.xsw.xmsp.nsg13_hv_nmos[ad] @n.xcore.xsw.xmsp.nsg13_hv_nmos[pd]
-+ @n.xcore.xsw.xmt1.nsg13_hv_nmos[ad] @n.xcore.xsw.xmt1.nsg13_hv_nmos[pd]
-+ @n.xcore.xsw.xms2.nsg13_hv_nmos[ad] @n.xcore.xsw.xms2.nsg13_hv_nmos[pd]
+save v(iin) v(vss) v(out) i(Vmeter) v(xcore.sum)
+
+* A transient fallback of 1 ns cannot settle anything, so an operating point that
+* Newton, gmin and source stepping all miss fails the run instead of giving a figure.
+optran 1 1 1 1n 1n 0
 op
-
-* shares, current drawn out of sum and iin (positive = charge lost from the node)
-let sin_fa = (@n.xcore.xsw.xmsin.nsg13_hv_nmos[ide] + @n.xcore.xsw.xmsin.nsg13_hv_nmos[ise])*1e15
-let sp_fa = @n.xcore.xsw.xmsp.nsg13_hv_nmos[ide]*1e15
-let tswitch_fa = @n.xcore.xsw.xmt1.nsg13_hv_nmos[ide]*1e15
-let s2_fa = @n.xcore.xsw.xms2.nsg13_hv_nmos[ide]*1e15
-let ota_fa = @n.xcore.xota.xm1.nsg13_hv_pmos[ige]*1e15
-let ileak_fa = sin_fa + sp_fa + tswitch_fa + s2_fa + ota_fa
 let source_fa = i(Vmeter)*1e15
-let vsum_mv = (v(xcore.sum) - 1.5)*1e3
-let vout = v(out)
-echo "ileak_fa = $&ileak_fa"
-echo "share_sin_fa = $&sin_fa"
-echo "share_sp_fa = $&sp_fa"
-echo "share_tswitch_fa = $&tswitch_fa"
-echo "share_s2_fa = $&s2_fa"
-echo "share_ota_gate_fa = $&ota_fa"
-echo "ileak_source_fa = $&source_fa"
+let vsum_mv = (v(xcore.sum) - v(vss) - 1.5)*1e3
 echo "vsum_offset_mv = $&vsum_mv"
-echo "vout_v = $&vout"
-
-* junction geometry on sum and iin, as the kit computed it
-let sin_as = @n.xcore.xsw.xmsin.nsg13_hv_nmos[as]*1e12
-let sin_ad = @n.xcore.xsw.xmsin.nsg13_hv_nmos[ad]*1e12
-let sin_ps = @n.xcore.xsw.xmsin.nsg13_hv_nmos[ps]*1e6
-let sin_pd = @n.xcore.xsw.xmsin.nsg13_hv_nmos[pd]*1e6
-let sp_ad = @n.xcore.xsw.xmsp.nsg13_hv_nmos[ad]*1e12
-let sp_pd = @n.xcore.xsw.xmsp.nsg13_hv_nmos[pd]*1e6
-let t_ad = @n.xcore.xsw.xmt1.nsg13_hv_nmos[ad]*1e12
-let t_pd = @n.xcore.xsw.xmt1.nsg13_hv_nmos[pd]*1e6
-let s2_ad = @n.xcore.xsw.xms2.nsg13_hv_nmos[ad]*1e12
-let s2_pd = @n.xcore.xsw.xms2.nsg13_hv_nmos[pd]*1e6
-echo "sin_as_um2 = $&sin_as"
-echo "sin_ad_um2 = $&sin_ad"
-echo "sin_ps_um = $&sin_ps"
-echo "sin_pd_um = $&sin_pd"
-echo "sp_ad_um2 = $&sp_ad"
-echo "sp_pd_um = $&sp_pd"
-echo "tswitch_ad_um2 = $&t_ad"
-echo "tswitch_pd_um = $&t_pd"
-echo "s2_ad_um2 = $&s2_ad"
-echo "s2_pd_um = $&s2_pd"
+if abs(vsum_mv) < 1
+  echo "ileak_fa = $&source_fa"
+else
+  echo "leak: sum is not within 1 mV of 1.5 V, no figure"
+end
 
 * the figure must not move with gmin
 option gmin=1e-25
 op
-let low_fa = (@n.xcore.xsw.xmsin.nsg13_hv_nmos[ide] + @n.xcore.xsw.xmsin.nsg13_hv_nmos[ise] + @n.xcore.xsw.xmsp.nsg13_hv_nmos[ide] + @n.xcore.xsw.xmt1.nsg13_hv_nmos[ide] + @n.xcore.xsw.xms2.nsg13_hv_nmos[ide] + @n.xcore.xota.xm1.nsg13_hv_pmos[ige])*1e15
+let low_fa = i(Vmeter)*1e15
 echo "ileak_gmin25_fa = $&low_fa"
 .endc
 .end

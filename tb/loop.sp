@@ -1,8 +1,5 @@
 loop: integrator loop gain by Tian's method, integrate and reset modes
-
-* hc_core has no net in series with its loop, so its contents are placed here
-* with the probe between the OTA output and out. Keep them in step with
-* cells/hc_core.spice.
+.include ../cells/hc_core.spice
 
 Vdd vdda 0 {vdd}
 
@@ -19,20 +16,15 @@ Xbias ib_ota ib_cmp vdda 0 hc_bias
 Xcmp out vth comp ib_cmp vdda 0 hc_comparator
 XWcmp out 0 cparasitic c=30f
 
-* core
-Xota vcm sum ota_out ib_ota vdda 0 hc_ota
+* core, with the probe between its OTA output and out
+Xcore iin ota_out out vcm ib_ota rst rst_b in_en in_en_b s1 s2 lm l0 l1 l2 l3 l4 vdda 0 hc_core
 Vi out ota_out dc 0 ac 0
 Ii 0 out dc 0 ac 0
-Xsw iin sum out crt vcm rst rst_b in_en in_en_b s1 s2 0 hc_sw
-Xcref crt lm l0 l1 l2 l3 l4 hc_cref
-XCf sum out cap_cmim w=36.46u l=36.46u
-XWsum sum 0 cparasitic c=30f
-XWout out 0 cparasitic c=40f
-XWcrt crt 0 cparasitic c=20f
 
-* chamber capacitance, and a DC path across Cf that is open over the sweep
+* chamber capacitance, and a DC path across Cf that is open over the sweep; sum is
+* inside hc_core, so the path reaches it through iin and Sin
 Cs iin 0 {csrc}
-Lop out sum 1G
+Lop out iin 1G
 
 * left plates idle at vcm through the injector
 Rlm lm vcm 1k
@@ -58,7 +50,7 @@ Rs2 s2_s s2 1k
 
 .control
 set num_threads=1
-save v(out) v(sum) v(vdda) i(Vi)
+save v(out) v(vdda) i(Vi)
 
 * operating point: out must sit in the OTA's linear range
 op

@@ -1,4 +1,5 @@
 startup: hc_bias from a 10 us vdda ramp, loaded by the OTA and the comparator
+.include ../cells/hc_ota.spice
 
 * supply ramp from 0 V through the board impedance
 Vsup sup 0 pwl(0 0 10u {vdd})
