@@ -14,7 +14,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_VENV := build/layout-venv
 CORE_GDS := build/gds/hc_core.gds
 
-.PHONY: build sizing sim block test signoff clean layout layout-png
+.PHONY: build sizing sim block test signoff clean layout layout-png reset-hold
 
 build: $(RTL)/hc_sequencer.vvp $(RTL)/hc_sequencer.syn.spice layout
 
@@ -56,6 +56,10 @@ signoff: build
 
 clean:
 	rm -rf build/rtl build/sizing build/signoff build/gds
+
+# outside CI: reset held 100 us at 4 uA with 9 pF, then released
+reset-hold: build
+	signoff sim $(CONFIG) reset_hold --corner $(CORNER) --samples 0 -j 1 --out build/long/reset_hold
 
 block:
 	signoff sim tb/blocks/blocks.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/blocks/$(BENCH)

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it at
 the worst corner. The table keeps each fault that held, how the design answers it, and the
 test or run that covers it. A second reading of the plan, again without simulation, added
-R1 to R3.
+R1 to R3. The converter as first landed (schematic, three locked corners) was then read
+the same way, from its netlists, benches and waveforms and from short benches at crossed
+corners, which added L1 to L8.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +22,13 @@ R1 to R3.
        reset dumped about 100 pC into the summing node and the OTA railed.
      - serious
      - The precharge switch Sp holds iin at vcm in reset and isolate. Sin and Sp switch
-       break-before-make (hc_drive). Sp settles 65 pF to 0.1 % in 1.36 us at slow_cold.
-     - The powerup bench: a 10 us vdda ramp with Cs at 0 V (65 pF) and 4 uA, then counts
-       after reset, held to 0.88 to 1.12 pC (row powerup_count, typical). The 9 pF case and
-       the 100 us reset at 4 uA with 9 pF are not built yet (signoff/pending). The
-       reset-mode phase margin is printed by the loop bench (pm_reset_deg).
+       break-before-make (hc_drive). Sp settles 65 pF to 0.1 % within the 24-clock hold at
+       every corner and crossing (L2).
+     - The powerup bench: a 10 us vdda ramp with Cs at 0 V, 9 pF and 65 pF, and 4 uA, then
+       counts after reset, held to 0.88 to 1.12 pC (row powerup_count, typical). The
+       reset_hold bench (`make reset-hold`, outside CI): reset held 100 us at 4 uA with
+       9 pF, then released. The reset-mode phase margin is printed by the loop bench
+       (pm_reset_deg).
    * - DR2
      - The repeat decision read a comparator sample taken before the injection, giving two
        injections per crossing at low current, or a three-clock spacing at full scale.
@@ -102,6 +106,73 @@ R1 to R3.
      - Cf taken from the slope of out at 4 uA reads about three times its value, because
        the settling tails of earlier injections bend the slope.
      - serious
-     - Cf comes only from stretches that begin at least 1 us after an injection, at
-       0.5 uA, and is used for both currents.
-     - tests/test_measure.py (test_cf_from_quiet_stretches_not_from_settling_tails).
+     - Cf comes from the slope of stretches that begin at least 1 us after an injection
+       where such stretches exist, and otherwise from the charge balance of each stretch
+       between injections, which holds through the tails (L8).
+     - tests/test_measure.py (test_cf_from_quiet_stretches_not_from_settling_tails,
+       test_cf_at_any_current).
+   * - L1
+     - Summing-node leakage is largest at slow MOS and 55 C: 8.30 fA at ss, 3.0 V, against
+       7.39 fA at fast_hot (schematic), so the row judged at fast_hot alone missed the worst
+       case.
+     - moderate
+     - A row of the project's own, leakage_slow_hot (at most 10 fA at slow_cold taken to
+       55 C), in signoff/hc_core.toml and signoff/hyalinecharge.toml.
+     - The leak bench on the extracted core in both configurations.
+   * - L2
+     - Sp settled 65 pF in 1.80 us at ss, 55 C, 3.0 V, longer than the 16-clock reset
+       hold, so Sin closed with iin 2.45 mV short of vcm (about 0.16 pC into the first
+       count).
+     - moderate
+     - The hold went to 24 clocks, which adds no diffusion on iin. sizing/hc_sw.py checks
+       the hold at that crossing.
+     - tb/blocks/sw_settle.sp prints the margin against the hold, row sp_settles_in_hold of
+       signoff/crossed.toml at every crossing; tests/cases/hc_sequencer_tb.sv checks the
+       clock on which reset ends.
+   * - L3
+     - With the real bias the OTA's GBW was 40.7 MHz at slow_cold and 39.0 MHz there at
+       55 C, against 45 MHz (DR9).
+     - moderate
+     - Cc from 0.9 to 0.76 pF, with the mirror, second stage and input pair lengths changed
+       to keep the unity-gain phase margin, at the same current.
+     - Row ota_gbw_real_bias (with ota_pm1_real_bias and ota_a0_real_bias) of
+       signoff/crossed.toml at every corner and crossing; charge_step at slow_cold.
+   * - L4
+     - The leak bench printed a figure from a failed operating point.
+     - serious
+     - The bench fails when no operating point converges (a 1 ns transient fallback cannot
+       settle anything) and prints no figure unless sum lies within 1 mV of 1.5 V. Its
+       ground is vcm, so that the operating point converges at an abstol of 1e-20 A.
+     - tb/leak.sp, in both configurations.
+   * - L5
+     - One injection per crossing (double_05) was printed but judged by no row.
+     - moderate
+     - Rows single_injection_05u (at most 0) and repeat_gap_4u (at least 2 clocks) in
+       signoff/hyalinecharge.toml.
+     - The convert bench at every corner.
+   * - L6
+     - A convert run at fast_hot with 65 pF stopped with "timestep too small" at node inj,
+       and the trim bench needed a second attempt in 3 of 4 fast_hot runs.
+     - serious
+     - See the design notes (digital-to-analog boundary). The trim bench has no second
+       attempt.
+     - Convert runs at fast_hot at other currents (design notes); the trim bench at every
+       corner.
+   * - L7
+     - The whole CI was near 170 CPU-minutes, which a 2-core machine cannot finish in
+       120 minutes once the extracted core, the model and the flow are added.
+     - serious
+     - A digital clock up to the co-simulated sequencer and a calmer boundary (design
+       notes). .ci/run prints its own CPU time.
+     - The CPU time of each bench and of a whole CI run, in the design notes.
+   * - L8
+     - The 4 uA window ended at the trace's last point, so its truncation check could not
+       fire, and a low current above about 0.9 uA gave no figure for want of a quiet
+       stretch for Cf.
+     - moderate
+     - The window ends at the deck's t_stop, and Cf comes from the charge balance between
+       injections where no quiet stretch exists. The decks' tran takes t_stop from its
+       parameter.
+     - tests/test_measure.py (test_trace_that_stops_before_t_stop,
+       test_charge_with_low_current_above_one_microampere at 0.1, 1.2 and 2.25 uA,
+       test_cf_at_any_current up to 4 uA).

@@ -1,0 +1,103 @@
+hyalinecharge reset_hold: reset held 100 us at 4 uA with 9 pF, then released
+.include ../cells/hc_core.spice
+.include ../cells/hc_cfc.spice
+
+.param code=16
+.param i_in=4u
+.param csrc=9p
+* 100 us of reset, the 24-clock hold, then about 50 counts
+.param t_release=100u t_stop=116u
+.csparam t_stop={t_stop}
+
+* supplies and references
+Vdda vdda_s 0 {vdd}
+Rdda vdda_s vdda 0.2
+Cdda vdda 0 100n
+Vddd vddd_s 0 {vddd}
+Rddd vddd_s vddd 0.2
+Cddd vddd 0 100n
+Vvcm vcm_s 0 1.5
+Rvcm vcm_s vcm 50
+Cvcm vcm 0 100n
+Vvchg vchg_s 0 2.5
+Rvchg vchg_s vchg 50
+Cvchg vchg 0 100n
+Vvth vth_s 0 2.0
+Rvth vth_s vth 50
+Cvth vth 0 100n
+
+* chamber: 4 uA out of iin from the start, through the whole reset
+Iin iin 0 {i_in}
+Csrc iin 0 {csrc}
+
+* The clock is an input of the logic alone, so it stays digital up to the sequencer and
+* gives the analog solver no edges to follow. Its first rising edge is at 51.1 ns, where
+* an analog clock edge at 50 ns reached the sequencer through a bridge.
+Vclk_ctl clk_ctl 0 0
+aclk clk_ctl d_clk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=356.04)
+
+* reset and isolate pins, each through a pad-side resistance into a kit buffer
+Vrst rst_s 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd})
+Rrst rst_s rst_p 1k
+Xbrst rst_n rst_p vddd 0 sg13g2_buf_1
+Viso iso_s 0 0
+Riso iso_s iso_p 1k
+Xbiso isolate iso_p vddd 0 sg13g2_buf_1
+
+* trim pins, static
+Vt0 t0_s 0 {vddd * (code - 2 * floor(code / 2))}
+Vt1 t1_s 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
+Vt2 t2_s 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
+Vt3 t3_s 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
+Vt4 t4_s 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
+Xbt0 trim0 t0_s vddd 0 sg13g2_buf_1
+Xbt1 trim1 t1_s vddd 0 sg13g2_buf_1
+Xbt2 trim2 t2_s vddd 0 sg13g2_buf_1
+Xbt3 trim3 t3_s vddd 0 sg13g2_buf_1
+Xbt4 trim4 t4_s vddd 0 sg13g2_buf_1
+
+* Sequencer, co-simulated in Icarus. Its outputs leave 5 ns after the clock edge, one
+* maximum step. ngspice runs Icarus only up to accepted time points, and an output that
+* lies further back than the delay makes it cut the accepted step short, which can take
+* the solver back behind Icarus ("time reversal").
+aadc [rst_n isolate comp_l] [d_rst_n d_isolate d_comp] adc_in
+.model adc_in adc_bridge(in_low={vddd / 2} in_high={vddd / 2})
+aseq [d_clk d_rst_n d_isolate d_comp] [d_rst d_in_en d_inj d_count d_overload d_restart] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hc_sequencer.vvp"] delay=5n
+
+* Bridges ramp over 2 ns into the kit buffers. The solver sizes its first step after a
+* bridge event (up to 0.5 ns) before the ramp's end is known, and with 100 ps ramps that one
+* step took the buffer's whole edge and the up-shifter's latch flip, where Newton failed on
+* every retry. A 2 ns ramp stays below the buffer's threshold in that step, and the buffer
+* still gives the up-shifters its own edge.
+aout [d_rst d_in_en d_inj d_count d_overload d_restart] [rst_q en_q inj_q count overload restart] dac_out
+.model dac_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=2n t_fall=2n)
+Xbr rst rst_q vddd 0 sg13g2_buf_1
+Xben in_en en_q vddd 0 sg13g2_buf_1
+Xbinj inj inj_q vddd 0 sg13g2_buf_1
+Xbcmp comp_l comp vddd 0 sg13g2_buf_1
+
+* The co-simulated sequencer has no outputs at a DC operating point, which leaves the summing
+* node floating there, so the run starts at power-on instead: supplies, references and the
+* chamber's capacitance charged, every node inside the converter at 0 V.
+.ic v(vdda)={vdd} v(vddd)={vddd} v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
+
+* converter
+Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd 0 hc_cfc
+
+.control
+set num_threads=1
+* With XSPICE devices in the circuit ngspice cuts trtol from 7 to 1 for every device, which
+* more than doubles the time points of each injection. At 3 the typical figures stay within
+* 0.001 % of those at 1.
+set xtrtol=3
+* Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
+* and trapezoidal integration leaves an undamped error there after a fast gate edge. It
+* stalled ("timestep too small") where the kit buffers switch the up-shifters.
+option method=gear
+save v(inj_q) v(en_q) v(iin) v(xdut.out) v(xdut.xcore.sum)
+tran 1n $&t_stop 0 5n uic
+wrdata release.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(iin) v(en_q)
+.endc
+.end
