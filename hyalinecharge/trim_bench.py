@@ -25,9 +25,8 @@ TRIM_CURRENT = 2.25e-6
 TRIM_TEMP = 27
 # Two counts at 0.5 uA give one quiet stretch for Cf, then at least 12 counts at the trim
 # current, for up to 1.12 pC a count.
-TRIM_RUN = {"i_low": 0.5e-6, "i_high": TRIM_CURRENT, "t_step": 8.0e-6, "t_stop": 15.8e-6}
+TRIM_RUN = {"i_low": 0.5e-6, "i_high": TRIM_CURRENT, "t_step": 8.8e-6, "t_stop": 16.6e-6}
 TRIM_MIN_COUNTS = 12
-SIGNALS = "v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)"
 
 
 class BenchError(Exception):
@@ -54,11 +53,20 @@ def control_line(pattern):
     return match
 
 
-def transient(stop, max_step=None):
-    """The convert deck's own tran line, with another stop time and maximum step."""
-    match = control_line(r"^tran\s+(\S+)\s+\S+\s+(\S+)\s+(\S+)(.*)$")
-    step = match.group(3) if max_step is None else f"{max_step:g}"
-    return f"tran {match.group(1)} {stop:g} {match.group(2)} {step}{match.group(4)}"
+def transient(stop):
+    """The convert deck's own tran line, with another stop time."""
+    match = control_line(r"^tran\s+(\S+)\s+\S+(.*)$")
+    return f"tran {match.group(1)} {stop:g}{match.group(2)}"
+
+
+def control(stop):
+    """The convert deck's control block, with the transient stopping at stop."""
+    text = DECK.read_text()
+    block = text[text.index(".control"):text.index(".endc")].splitlines()[1:]
+    lines = [transient(stop) if re.match(r"^tran\s", line) else line for line in block]
+    if not any(line.startswith("tran ") for line in lines):
+        raise BenchError(f"no tran line in the control block of {DECK}")
+    return lines
 
 
 SEQUENCER = ROOT / "build" / "rtl" / "hc_sequencer.vvp"
@@ -86,7 +94,7 @@ def body(overrides):
     return "\n".join(out)
 
 
-def simulate(work, header, netlist, name, overrides, temp, t_stop, options, max_step):
+def simulate(work, header, netlist, name, overrides, temp, t_stop):
     head = re.sub(r"^\.temp\s+\S+", f".temp {temp:g}", header, flags=re.M)
     deck = "\n".join([
         f"hyalinecharge trim bench, {name}",
@@ -95,11 +103,7 @@ def simulate(work, header, netlist, name, overrides, temp, t_stop, options, max_
         f".include {STDCELL}",
         body(overrides),
         ".control",
-        "set num_threads=1",
-        options,
-        f"save {SIGNALS}",
-        transient(t_stop, max_step),
-        f"wrdata convert.dat {SIGNALS}",
+        *control(t_stop),
         ".endc",
         ".end",
     ]) + "\n"
@@ -119,19 +123,14 @@ def simulate(work, header, netlist, name, overrides, temp, t_stop, options, max_
 
 
 def run(folder, header, netlist, name, overrides, temp):
-    """One convert run. A transient that stalls at a latch flip ("timestep too small")
-    is run once more with gear integration and 2 ns steps, which passed each such stall seen."""
+    """One convert run, which must finish in one attempt."""
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     t_stop = overrides.pop("t_stop", None) or deck_params(DECK)["t_stop"]
-    options = control_line(r"^option\s+.*$").group(0)
-    if simulate(work, header, netlist, name, overrides, temp, t_stop, options, None):
+    overrides["t_stop"] = t_stop
+    if simulate(work, header, netlist, name, overrides, temp, t_stop):
         return work
-    (work / "run.log").rename(work / "first_attempt.log")
-    print(f"{name}: transient stalled, running again with gear and 2 ns steps")
-    if simulate(work, header, netlist, name, overrides, temp, t_stop, "option method=gear", 2e-9):
-        return work
-    raise BenchError(f"ngspice failed twice in {work}")
+    raise BenchError(f"ngspice failed in {work}, see run.log there")
 
 
 def main():

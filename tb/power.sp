@@ -4,7 +4,8 @@ hyalinecharge power: 4 uA, sequencer as its synthesised netlist of kit cells
 .include ../build/rtl/hc_sequencer.syn.spice
 
 .param code=16
-.param i_in=4u csrc=65p t_release=0.2u
+.param i_in=4u csrc=65p t_release=0.2u t_stop=6.2u
+.csparam t_stop={t_stop}
 
 * measured supplies
 Vdda vdda_s 0 {vdd}
@@ -55,7 +56,7 @@ set num_threads=1
 * edges of the stdcell flops and at the first injection.
 option method=gear reltol=1e-4
 save v(inj) v(vdda_s) v(vddd_s) i(Vdda) i(Vddd) v(xdut.out)
-tran 1n 5.4u 0 2n uic
+tran 1n $&t_stop 0 2n uic
 let p_analog = -v(vdda_s) * i(Vdda)
 let p_logic = -v(vddd_s) * i(Vddd)
 * whole count cycles, from one injection edge to another

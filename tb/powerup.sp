@@ -6,6 +6,7 @@ hyalinecharge powerup: 10 us vdda ramp with Cs at 0 V and 4 uA, then counts afte
 .param i_low=0.5u i_high=4u t_step=20.2u t_stop=32u
 .param csrc=65p
 .param t_release=12u t_ramp=10u
+.csparam t_stop={t_stop}
 
 * supplies and references
 Vdda vdda_s 0 pwl(0 0 {t_ramp} {vdd})
@@ -29,11 +30,12 @@ Cvth vth 0 100n
 Iin iin 0 pwl(0 {i_high} {t_release + 1.8u} {i_high} {t_release + 1.81u} {i_low} {t_step} {i_low} {t_step + 10n} {i_high})
 Csrc iin 0 {csrc}
 
-* Clock through 50 ohm with 0.2 ns edges. It feeds only the co-simulated sequencer, so
-* it has no kit buffer: each buffer edge would cost the transient about 20 time points.
-Vclk clk_s 0 pulse(0 {vddd} 50n 0.2n 0.2n 49.8n 100n)
-Rclk clk_s clk 50
-Cclk clk 0 50f
+* The clock is an input of the logic alone, so it stays digital up to the sequencer and
+* gives the analog solver no edges to follow. Its first rising edge is at 51.1 ns, where
+* an analog clock edge at 50 ns reached the sequencer through a bridge.
+Vclk_ctl clk_ctl 0 0
+aclk clk_ctl d_clk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=356.04)
 
 * reset and isolate pins, each through a pad-side resistance into a kit buffer
 Vrst rst_s 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd})
@@ -55,14 +57,28 @@ Xbt2 trim2 t2_s vddd 0 sg13g2_buf_1
 Xbt3 trim3 t3_s vddd 0 sg13g2_buf_1
 Xbt4 trim4 t4_s vddd 0 sg13g2_buf_1
 
-* sequencer, co-simulated in Icarus
-aadc [clk rst_n isolate comp_l] [d_clk d_rst_n d_isolate d_comp] adc_in
+* Sequencer, co-simulated in Icarus. Its outputs leave 5 ns after the clock edge, one
+* maximum step. ngspice runs Icarus only up to accepted time points, and an output that
+* lies further back than the delay makes it cut the accepted step short, which can take
+* the solver back behind Icarus ("time reversal").
+aadc [rst_n isolate comp_l] [d_rst_n d_isolate d_comp] adc_in
 .model adc_in adc_bridge(in_low={vddd / 2} in_high={vddd / 2})
 aseq [d_clk d_rst_n d_isolate d_comp] [d_rst d_in_en d_inj d_count d_overload d_restart] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hc_sequencer.vvp"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hc_sequencer.vvp"] delay=5n
 
+* Bridges ramp over 2 ns into the kit buffers, and each bridge event also sets a time point
+* 0.7 ns into the ramp, below the buffers' threshold, where the solver restarts with short
+* steps. A 100 ps ramp fitted whole into the first step after the event (up to 0.5 ns), and
+* without the mark the next step (up to 1 ns) took a buffer's edge and the up-shifter's latch
+* flip. Where Newton failed in such a step, no shorter retry converged ("timestep too small").
+amid_rst d_rst d_rst_m mid
+amid_en d_in_en d_in_en_m mid
+amid_inj d_inj d_inj_m mid
+.model mid d_buffer(rise_delay=0.7n fall_delay=0.7n)
+amark [d_rst_m d_in_en_m d_inj_m] [mark_rst mark_en mark_inj] mark
+.model mark dac_bridge(out_low=0 out_high=1 t_rise=1.3n t_fall=1.3n)
 aout [d_rst d_in_en d_inj d_count d_overload d_restart] [rst_q en_q inj_q count overload restart] dac_out
-.model dac_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=100p t_fall=100p)
+.model dac_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=2n t_fall=2n)
 Xbr rst rst_q vddd 0 sg13g2_buf_1
 Xben in_en en_q vddd 0 sg13g2_buf_1
 Xbinj inj inj_q vddd 0 sg13g2_buf_1
@@ -76,9 +92,16 @@ Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd
 
 .control
 set num_threads=1
-option method=trap
+* With XSPICE devices in the circuit ngspice cuts trtol from its default of 7 to 1 for every
+* device, which more than doubles the time points of each injection. At 3 the typical charge
+* per count moved by under 0.001 %. At 7 a run stalled where the comparator flips.
+set xtrtol=3
+* Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
+* and trapezoidal integration leaves an undamped error there after a fast gate edge. It
+* stalled ("timestep too small") where the kit buffers switch the up-shifters.
+option method=gear
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
-tran 1n 32u 0 5n uic
+tran 1n $&t_stop 0 5n uic
 wrdata powerup.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
 .endc
 .end

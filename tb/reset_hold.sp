@@ -66,11 +66,17 @@ aadc [rst_n isolate comp_l] [d_rst_n d_isolate d_comp] adc_in
 aseq [d_clk d_rst_n d_isolate d_comp] [d_rst d_in_en d_inj d_count d_overload d_restart] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hc_sequencer.vvp"] delay=5n
 
-* Bridges ramp over 2 ns into the kit buffers. The solver sizes its first step after a
-* bridge event (up to 0.5 ns) before the ramp's end is known, and with 100 ps ramps that one
-* step took the buffer's whole edge and the up-shifter's latch flip, where Newton failed on
-* every retry. A 2 ns ramp stays below the buffer's threshold in that step, and the buffer
-* still gives the up-shifters its own edge.
+* Bridges ramp over 2 ns into the kit buffers, and each bridge event also sets a time point
+* 0.7 ns into the ramp, below the buffers' threshold, where the solver restarts with short
+* steps. A 100 ps ramp fitted whole into the first step after the event (up to 0.5 ns), and
+* without the mark the next step (up to 1 ns) took a buffer's edge and the up-shifter's latch
+* flip. Where Newton failed in such a step, no shorter retry converged ("timestep too small").
+amid_rst d_rst d_rst_m mid
+amid_en d_in_en d_in_en_m mid
+amid_inj d_inj d_inj_m mid
+.model mid d_buffer(rise_delay=0.7n fall_delay=0.7n)
+amark [d_rst_m d_in_en_m d_inj_m] [mark_rst mark_en mark_inj] mark
+.model mark dac_bridge(out_low=0 out_high=1 t_rise=1.3n t_fall=1.3n)
 aout [d_rst d_in_en d_inj d_count d_overload d_restart] [rst_q en_q inj_q count overload restart] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=2n t_fall=2n)
 Xbr rst rst_q vddd 0 sg13g2_buf_1
@@ -88,9 +94,9 @@ Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd
 
 .control
 set num_threads=1
-* With XSPICE devices in the circuit ngspice cuts trtol from 7 to 1 for every device, which
-* more than doubles the time points of each injection. At 3 the typical figures stay within
-* 0.001 % of those at 1.
+* With XSPICE devices in the circuit ngspice cuts trtol from its default of 7 to 1 for every
+* device, which more than doubles the time points of each injection. At 3 the typical charge
+* per count moved by under 0.001 %. At 7 a run stalled where the comparator flips.
 set xtrtol=3
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
