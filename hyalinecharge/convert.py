@@ -36,7 +36,7 @@ def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH, measure_low=Tru
         if key not in params:
             raise MeasurementError(f"deck parameter {key} not found")
     columns = read_wrdata(trace_path, SIGNALS)
-    trace = Trace(columns["time"], columns["inj"], columns["out"], columns["sum"])
+    trace = Trace(columns["time"], columns["inj"], columns["out"], columns["sum"], columns["iin"])
     c_node = params["csrc"] + NODE_PARASITIC
     threshold = 0.5 * (trace.inj.max() + trace.inj.min())
     edges = rising_edges(trace.time, trace.inj, threshold)

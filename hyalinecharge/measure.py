@@ -6,7 +6,9 @@ balance on the summing node gives
     k Q = I (t_b - t_a) + Cf delta(v_sum - v_out) + C_node delta(v_sum)
 
 with the integrator's state sampled at each edge, just before the injection
-moves any charge. Cf comes from the slope of out in quiet stretches, where
+moves any charge. The source capacitance sits on iin, behind the input
+switch, so where the trace has iin the C_node term follows iin, which lags
+sum by the switch's RC (about 230 ns with 65 pF) after each injection. Cf comes from the slope of out in quiet stretches, where
 the tails of earlier injections have died away, or at higher currents from
 the charge balance of each stretch between injections.
 """
@@ -33,9 +35,15 @@ class Trace:
     inj: np.ndarray
     out: np.ndarray
     sum: np.ndarray
+    iin: np.ndarray = None
+
+    @property
+    def node(self):
+        """The voltage across the source capacitance."""
+        return self.sum if self.iin is None else self.iin
 
     def __post_init__(self):
-        arrays = (self.time, self.inj, self.out, self.sum)
+        arrays = (self.time, self.inj, self.out, self.sum, self.node)
         if any(a is None for a in arrays):
             raise MeasurementError("trace is missing a signal")
         lengths = {len(a) for a in arrays}
@@ -43,7 +51,7 @@ class Trace:
             raise MeasurementError("trace signals differ in length")
         if len(self.time) < 10:
             raise MeasurementError(f"trace has only {len(self.time)} points")
-        for name, a in zip(("time", "inj", "out", "sum"), arrays):
+        for name, a in zip(("time", "inj", "out", "sum", "iin"), arrays):
             if not np.all(np.isfinite(a)):
                 raise MeasurementError(f"trace signal {name} holds NaN or infinity")
         if np.any(np.diff(self.time) < 0):
@@ -103,8 +111,9 @@ def feedback_capacitance(trace, edges, current, c_node, settle=1e-6, guard=50e-9
             continue
         v_sum = sample(trace.time, trace.sum, [t0, t1])
         v_out = sample(trace.time, trace.out, [t0, t1])
+        v_node = sample(trace.time, trace.node, [t0, t1])
         d_feedback = (v_out[1] - v_sum[1]) - (v_out[0] - v_sum[0])
-        balances.append((d_feedback, current * (t1 - t0) + c_node * (v_sum[1] - v_sum[0])))
+        balances.append((d_feedback, current * (t1 - t0) + c_node * (v_node[1] - v_node[0])))
     if slopes:
         slope = float(np.median(slopes))
         if slope <= 0:
@@ -149,8 +158,9 @@ def charge_per_count(trace, current, cf, c_node, start, stop, min_counts, period
     a, b = edges[0], edges[-1]
     v_sum = sample(trace.time, trace.sum, [a, b])
     v_out = sample(trace.time, trace.out, [a, b])
+    v_node = sample(trace.time, trace.node, [a, b])
     d_feedback = (v_sum[1] - v_out[1]) - (v_sum[0] - v_out[0])
-    d_node = v_sum[1] - v_sum[0]
+    d_node = v_node[1] - v_node[0]
     total = current * (b - a) + cf * d_feedback + c_node * d_node
     charge = total / counts
     bound = STATE_TOLERANCE * (cf * abs(d_feedback) + c_node * abs(d_node)) / counts

@@ -28,7 +28,7 @@ def analyse(trace_path, params, min_counts=MIN_COUNTS):
         if key not in params:
             raise MeasurementError(f"deck parameter {key} not found")
     columns = read_wrdata(trace_path, SIGNALS)
-    trace = Trace(columns["time"], columns["inj"], columns["out"], columns["sum"])
+    trace = Trace(columns["time"], columns["inj"], columns["out"], columns["sum"], columns["iin"])
     if trace.time[-1] < params["t_stop"] - 1e-12:
         raise MeasurementError(f"trace ends at {trace.time[-1] * 1e6:.3f} us, before "
                                f"t_stop at {params['t_stop'] * 1e6:.3f} us")

@@ -16,8 +16,12 @@ HOLD_CLOCKS = 24
 
 
 def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
-        t_release=1e-6, step=1e-9, inject_time=20e-9, hold_reset=True, iin_reset=VCM):
+        t_release=1e-6, step=1e-9, inject_time=20e-9, hold_reset=True, iin_reset=VCM,
+        r_sin=0.0, c_sum=1e-12):
     """currents: list of (start time, current). Returns a dict of arrays.
+
+    With r_sin the source capacitance sits on iin behind the input switch's resistance,
+    and sum keeps c_sum of c_node; otherwise all of c_node is on sum.
 
     With hold_reset the integrator sits at vcm until integrate begins, HOLD_CLOCKS
     after t_release, and the source capacitance sits at iin_reset until then; closing
@@ -39,7 +43,8 @@ def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
 
     inject_steps = int(round(inject_time / step))
     state, sample, inject_left = "idle", False, 0
-    s, o = VCM, VCM
+    s, o, node = VCM, VCM, (iin_reset if hold_reset else VCM)
+    c_source = c_node - c_sum
     for k in range(1, n):
         t = time[k]
         edge = (k % int(round(clocks_per_step))) == 0 and t > t_integrate
@@ -47,8 +52,9 @@ def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
         if hold_reset and t < t_integrate:
             v_sum[k], v_out[k] = VCM, VCM
             continue
-        if hold_reset and not dumped:
+        if hold_reset and not dumped and not r_sin:
             s += c_node * (iin_reset - VCM) / (cf + c_node)
+            node = s
             dumped = True
         if edge:
             high = o > VTH
@@ -73,12 +79,17 @@ def run(charge, currents, cf=2e-12, c_node=65.1e-12, gbw=45e6, t_stop=42.5e-6,
             i_inj = 0.0
         inj[k] = 1.2 if state == "inject" else 0.0
 
-        # KCL at sum with the integrating OTA
+        # KCL at sum and iin with the integrating OTA
         d_out = -omega * (s - VCM) * step
-        d_sum = (i_inj - current[k] + cf * d_out / step) * step / (cf + c_node)
-        s += d_sum
+        if r_sin:
+            i_sin = (s - node) / r_sin
+            s += (i_inj + cf * d_out / step - i_sin) * step / (cf + c_sum)
+            node += (i_sin - current[k]) * step / c_source
+        else:
+            s += (i_inj - current[k] + cf * d_out / step) * step / (cf + c_node)
+            node = s
         o += d_out
-        v_sum[k], v_out[k], v_iin[k] = s, o, s
+        v_sum[k], v_out[k], v_iin[k] = s, o, node
     return {"time": time, "inj": inj, "out": v_out, "sum": v_sum, "en": enable, "iin": v_iin}
 
 

@@ -74,6 +74,25 @@ def test_cf_at_any_current(current):
     assert feedback_capacitance(trace, edges, current, C_NODE) == pytest.approx(2e-12, rel=0.01)
 
 
+@pytest.mark.parametrize("current", [1e-6, 4e-6])
+def test_cf_with_the_source_behind_the_input_switch(current):
+    # 65 pF on iin behind 3.5 kohm: sum settles well before iin after each injection, so
+    # a balance on sum alone misreads Cf, and one on iin does not
+    data = synthetic.run(1e-12, [(0, current)], t_stop=12e-6, r_sin=3.5e3)
+    edges = rising_edges(data["time"], data["inj"], 0.6)
+    edges = edges[edges > 5e-6]
+    with_iin = Trace(data["time"], data["inj"], data["out"], data["sum"], data["iin"])
+    assert feedback_capacitance(with_iin, edges, current, C_NODE) == pytest.approx(2e-12, rel=0.01)
+    assert abs(feedback_capacitance(as_trace(data), edges, current, C_NODE) / 2e-12 - 1) > 0.03
+
+
+def test_charge_with_the_source_behind_the_input_switch(tmp_path):
+    data = synthetic.run(1.003e-12, [(0, 0.5e-6), (STEP, 4e-6)], r_sin=3.5e3)
+    figures = convert.analyse(write(tmp_path, data), PARAMS)
+    assert figures["q05_pc"] == pytest.approx(1.003, rel=1e-3)
+    assert figures["q4_pc"] == pytest.approx(1.003, rel=1e-3)
+
+
 @pytest.mark.parametrize("low", [0.1e-6, 1.2e-6, 2.25e-6])
 def test_charge_with_low_current_above_one_microampere(tmp_path, low):
     # 0.1 uA needs a long first part for its ten counts
