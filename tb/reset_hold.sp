@@ -94,10 +94,10 @@ Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd
 
 .control
 set num_threads=1
-* With XSPICE devices in the circuit ngspice cuts trtol from its default of 7 to 1 for every
-* device, which more than doubles the time points of each injection. At 3 the typical charge
-* per count moved by under 0.001 %. At 7 a run stalled where the comparator flips.
-set xtrtol=3
+* With XSPICE devices in the circuit ngspice cuts trtol from 7 to 1 for every device. At 3
+* the runs were about 25 % faster, but 2 of 8 mismatch samples stalled where the comparator
+* flips ("timestep too small" at 31.71 and 32.50 us), so it stays at 1.
+set xtrtol=1
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
