@@ -93,10 +93,11 @@ Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd
 
 .control
 set num_threads=1
-* With XSPICE devices in the circuit ngspice cuts trtol from 7 to 1 for every device. At 3
-* the runs were about 25 % faster, but 2 of 8 mismatch samples stalled where the comparator
-* flips ("timestep too small" at 31.71 and 32.50 us), so it stays at 1.
-set xtrtol=1
+* With XSPICE devices in the circuit ngspice cuts trtol from 7 to 1 for every device, which
+* doubles the time points of each injection. At 3, 2 of 8 mismatch samples stalled where the
+* comparator flips ("timestep too small"), and a third did with another supply resistance.
+* At 2 all three finished, at about the cost of 3.
+set xtrtol=2
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
