@@ -97,10 +97,61 @@ Injected charge 0.2 % low
    +0.07 to +0.15 fC (tb/blocks/inj_charge.sp).
 
 Leak bench operating point
-   With abstol at 1e-22 A the operating point does not converge, and ngspice silently falls
-   back to a transient one. The bench keeps gmin at 1e-22 S and takes the figure from the
-   terminal currents of every device on sum and iin, printing the holding source's reading
-   beside it.
+   With abstol at 1e-22 A the operating point did not converge, and ngspice silently fell
+   back to a transient one. The first bench kept gmin at 1e-22 S and summed the terminal
+   currents of every device on sum and iin. Those probes are only right for Vds >= 0: the
+   kit reports ide and ise in the model's own orientation when a device's drain sits below
+   its source, so a probe sum read 9.30 fA where the node's current was 7.39 fA. The holding
+   source could not stand in at 1.5 V either, because cap_cmim's 55 mohm series resistor
+   ties Cf's inner node to sum with 18 S, and the rounding of that node alone is several fA;
+   it read 5.9 to 10.3 fA and no operating point converged below an abstol of 1e-12 A.
+   The bench's ground is now vcm, so sum and iin sit near 0 V, the operating point converges
+   at an abstol of 1e-20 A and gmin of 1e-22 S, and the holding source reads the figure
+   (7.3911 fA at fast_hot, as the old probes gave where they were right). A 1 ns transient
+   fallback cannot settle anything, so an operating point that Newton, gmin and source
+   stepping all miss fails the run, and the bench prints no figure unless sum lies within
+   1 mV of 1.5 V.
+
+Reference unit and its extracted fringe
+   The first drawn array gave 7.6 % more charge per count than the schematic (1.0756 pC at
+   0.5 uA, typical, extracted core, against 0.9999 pC). Extraction adds about 0.71 fF from
+   each unit's top plate to its own bottom plate around the MIM's edge, which the kit's
+   cap_cmim model leaves to extraction. With code 16 at cap wcs the trim would have needed
+   code 1. The unit went from 2.53 to 2.44 um square, 9.32 fF in the model and 10.0 fF with
+   the fringe, so the extracted core gives 1.0058 pC at typical and code 16. The schematic
+   alone now reads 7 % low, which only the block benches see, since every converter bench
+   runs the extracted core. The fringe of each bit, with its wiring, is 0.90, 1.68, 4.84,
+   6.21 and 15.4 fF for bits 0 to 4 and 61.3 fF for the base, so bit 2 is about 0.2 LSB
+   heavy.
+
+Drawn core
+----------
+
+hc_core (the OTA, the switches, Cf and the reference array) is drawn by layout/hc_core.py
+from the kit's PCells, with each device's size read from cells/*.spice, so a change of a
+size reaches the layout at the next `make layout`. The array is 11 by 11 units with a ring
+of dummies; each bit is point-symmetric about the centre, so every bit's centroid lies
+exactly there, and each left-plate track runs only as far as its net's last unit in the
+row, because a track under the whole row added about 3.7 fF of crt coupling to each bit.
+The OTA's input pair and its nMOS mirror are cross-coupled over two rows. S1 and S2 are
+drawn alike side by side inside a ptap1 guard ring, with sum on the upper bars and every
+gate routed below. Every diffusion on sum and iin is the kit's default for its width (Sin
+0.34 um2 a side, S2's shared drain 0.19 um2, the T-switch 0.17 um2, Sp's shared drain
+0.285 um2), so the extracted leakage equals the schematic's to four digits: 7.3911 fA at
+fast_hot and 8.3031 fA at slow_cold taken to 55 C (`signoff run signoff/hc_core.toml`).
+sum carries 36.5 fF of wiring against the 30 fF estimated before, under 0.05 fF of it to
+the switch gates and none to the left plates. Its longest part is a 42 um Metal4 run to the
+input pair, because Cf sits between the switches and the OTA.
+
+On the way to zero DRC errors: Metal3 spacing from a wire drawn on the wrong side of its
+anchor, pSD spacing at the guard ring's corners, minimum metal area at via stacks, TopVia1
+spacing between neighbouring dummies, and a TopMetal1 notch at Cc's tab, because the kit's
+cmim draws its top plate 0.54 um inside MIM at 22.5 um. Extraction leaves the rppd body as
+a floating net with 2.2 fF to vss, which signoff ties off with 1e15 ohm.
+
+The loop bench breaks the loop between the core's ota_out and out ports, which the level
+above joins, so its phase margin is that of the extracted loop. Its DC path across Cf now
+runs from out to iin, because sum is inside hc_core, and reaches sum through Sin.
 
 Crossed corners
 ---------------
@@ -243,16 +294,64 @@ Timestep too small at a latch flip
    small" where the comparator's positive feedback flipped (7.94 us into a 2.25 uA run at
    typical), and the power bench stopped at clock edges of the stdcell flops (2.45 us once,
    3.13 us another time). Trapezoidal integration passed the same points, as did gear with
-   5 ns steps. The converter benches now use trapezoidal integration with 5 ns steps at
-   most. On the typical convert run this gave the same charge per count as gear to
-   0.001 % (0.99986 against 0.99985 pC) and 25 % less CPU.
+   5 ns steps. The converter benches then used trapezoidal integration with 5 ns steps at
+   most, which gave the same charge per count as gear to 0.001 % (0.99986 against
+   0.99985 pC) and 25 % less CPU. They went back to gear once the stalls at the
+   digital-to-analog boundary were found and mended (below).
 
-Stalls in the trim runs at fast_hot
-   Trapezoidal integration with 5 ns steps still stalled three times in the fast_hot trim
-   runs, at the kit buffer that drives inj, where gear with 2 ns steps passed. The trim
-   bench therefore runs a stalled transient once more with gear and 2 ns steps, and fails
-   if that stalls too. The signoff decks have no such second attempt; none of their runs
-   stalled in the last whole run.
+Stalls at the digital-to-analog boundary
+   A convert run at fast_hot with 65 pF stopped with "timestep too small" at some currents,
+   and the trim bench needed a second attempt (gear, 2 ns steps) in 3 of 4 fast_hot runs.
+   A trim-style run at fast_hot stopped at 10.3521 us at the internal gate node of the
+   up-shifter's input pMOS, exactly where the sequencer's inj event reached its bridge.
+   After a bridge event the solver takes its first step (up to 0.5 ns) before it knows
+   where the ramp ends. A 100 ps ramp (and 300 and 500 ps) fitted wholly into that step, so
+   the kit buffer's edge and the up-shifter's latch flip fell into one Newton solve, and
+   when it failed no shorter retry converged, down to 6.25e-21 s, with itl4 at 100 or 1000
+   alike. The analog clock's edges usually kept the steps short there, which is why it
+   failed at some currents only. An RC or 200 ohm in front of the buffer did not help. The
+   bridges now ramp over 2 ns, and a d_buffer and dac_bridge that load nothing set a time
+   point 0.7 ns into each ramp, just below the buffers' threshold, where the solver
+   restarts with short steps (0.04 to 0.15 ns through the threshold). Without that mark the
+   next step (up to 1 ns) still took the buffer's flip (a code-31 trim run at 8.757 us,
+   power-up at 9 pF at 29.257 us). The trim bench runs each transient once.
+
+Trapezoidal integration at a gate edge
+   The PSP gate-resistance node of each hv device is far stiffer than any step, and
+   trapezoidal integration leaves an undamped error there after a fast gate edge: runs
+   stalled mid-flip at 0.1 uA (29.657 us) and in the code-31 trim run. Gear passed both,
+   so the converter benches use gear again, now that the boundary no longer stalls it.
+
+Time reversal in the co-simulation
+   With a digital clock and a sequencer output delay shorter than a step, the Icarus shim
+   logged 9 to 34 time reversals a run, and signoff voids a run with an error line. ngspice
+   advances Icarus only at accepted time points, and an output placed further back than the
+   step cuts the accepted step short, which can take the solver behind Icarus. The
+   sequencer's outputs now leave 5 ns after the clock edge, one maximum step, and no
+   reversal was seen after that.
+
+Stalls at the comparator's flip in mismatch samples
+   With the boundary mended, a first whole run still lost 2 of its 8 mismatch samples at
+   typical: both stopped with "timestep too small" where out crossed the comparator's trip
+   point at 4 uA (31.71 us, trouble with node vdda, and 32.50 us). Those runs had ngspice's
+   trtol for XSPICE circuits (xtrtol) raised from 1 to 3, and the cross-coupled pair's flip
+   then began in a step too long for Newton. The stall is fragile rather than systematic:
+   at xtrtol 3, sample 2 finished with any of 1 ohm of supply resistance, reltol 5e-4 or
+   chgtol 1e-15, while itl4 = 25 did not help, and sample 1, which had finished, stalled at
+   34.68 us with 1 ohm of supply resistance. xtrtol 1 finished both stalled samples but
+   doubled the CPU time of a convert run (about 10 against 5 minutes), which would take
+   the whole CI past 180 CPU-minutes. At xtrtol 2 every case that had stalled at 3
+   finished (samples 1 with 1 ohm, 2 and 5), as did samples 1 and 3 and the fast_hot and
+   slow_cold runs, at about 5 % more CPU than 3, so the converter benches use 2.
+
+Runs at other currents at fast_hot
+   With the mended boundary (and xtrtol 1, before it went to 2), convert runs at fast_hot,
+   code 16, with other low currents before the step to 4 uA all finished (`signoff sim signoff/hyalinecharge.toml convert --corner
+   fast_hot --at i_low=...`, extracted core). 0.1 uA held for 124 us: 0.9161 pC at 0.1 uA
+   (12 counts), 0.9204 pC at 4 uA. 1 uA: 0.9173 and 0.9204 pC. 2.25 uA: 0.9186 and
+   0.9204 pC. With no quiet stretch above 1 uA, Cf came from the charge balance between
+   injections: 1.804 pF at 1 and 2.25 uA against 1.811 pF from the slope at 0.1 uA. The
+   untrimmed charge is low because the unit is small at cap bcs, which the trim takes out.
 
 Trim bench lost the sequencer in a folder with capitals
    ngspice lowercases the strings of a model card, so the trim bench's absolute path to the
@@ -267,43 +366,44 @@ Too few counts at 4 uA at slow_cold
    counts at 0.5 uA where it needs 10. The 0.5 uA part now ends at 27.8 us and the 4 uA
    part is 13 us long, enough for 1.12 pC a count.
 
+Counts after the longer reset hold
+   The 24-clock hold starts integrate 0.8 us later, which left exactly 10 counts at 0.5 uA
+   at typical (extracted core), the least that the measurement takes, and would have left 9
+   at slow_cold. The 0.5 uA part now ends at 29.5 us and the run at 42.5 us. The trim runs
+   step at 8.8 us, so that two counts at 0.5 uA still give Cf at cap wcs, and the power run
+   is 6.2 us long, so that its eleventh injection lies inside it.
+
+Reset held at 4 uA
+   `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it
+   (tb/reset_hold.sp, typical, extracted core, 7.9 CPU-minutes). Sp held iin at 1.4915 V
+   through the reset, 8.5 mV below vcm, so nothing went to the substrate. Counted from the
+   moment integrate began, with the state taken as reset should leave it, 51 counts gave
+   1.0089 pC each (bound 0.34 %), against 1.0111 pC at 4 uA in the convert run at typical;
+   the first count came 4 clocks after integrate began and out peaked at 2.48 V.
+
 CPU time of the benches
 -----------------------
 
-Wall time of each ngspice run, one thread each, in a whole `signoff run` on 8 cores with
-every core busy (schematic). That run took 23 minutes and 110 CPU-minutes. With the trim
-runs lengthened to 15.8 us, the whole run in CI takes 35 to 40 minutes, over the 30 minute
-aim. The power run (17 minutes) starts only after the convert samples, and the order of
-the benches in the configuration does not change that.
+CPU_SUMMARY
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - simulated
-     - time of one run
-   * - convert, each corner and mismatch sample
-     - 40.8 us, 0.5 uA then 4 uA
-     - 5.7 to 7.0 min
-   * - powerup
-     - 32 us, 10 us ramp, then 0.5 uA and 4 uA
-     - 5.2 min
-   * - trim, each corner
-     - two or three runs of 15.8 us at 27 C, then the convert run at the corner
-     - 12 to 20 min
-   * - power
-     - 5.4 us at 4 uA, sequencer at transistor level (about 1500 devices)
-     - 17 min
-   * - loop, startup, leak
-     - AC, 40 us of bias start-up, DC
-     - under 5 s each
+     - runs
+     - CPU time of one run
+CPU_ROWS
 
-The convert transient misses the plan's 3 minute target by a factor of about 2. Each PSP
+The convert transient still misses the plan's 3 minute target (CONVERT_CPU). Each PSP
 evaluation costs about 10 us here, so the converter's 250 transistors cost about 4 ms an
-iteration, and an injection costs far more time points than the ramps between them.
-Attempts so far, each measured on a 6 us stretch of the same deck: KLU (15 % faster with
-0.5 ns steps, slower with larger ones, not kept); a 10 ns step cap (2.1 times faster,
-kept, later 5 ns for robustness); removing the clock buffer (1.8 times faster, kept);
-trapezoidal integration (25 % faster than gear on the whole run, kept); a purely digital
-clock (3 times faster again, but the solver stalled where the sequencer's outputs
-switched, not kept); looser reltol (no gain).
+iteration, and an injection costs far more time points than the ramps between them: in the
+typical run the 13 us at 4 uA take two thirds of the 30,000 time points. Attempts, in order:
+KLU (15 % faster with 0.5 ns steps, slower with larger ones, not kept); a 10 ns step cap
+(2.1 times faster, kept, later 5 ns for robustness); removing the clock buffer (1.8 times
+faster, kept); trapezoidal integration (25 % faster than gear, kept, later dropped for the
+stalls at gate edges); looser reltol (no gain); a digital clock into the co-simulated
+sequencer with 2 ns bridge ramps (1.8 times faster, kept, once the boundary no longer
+stalled); xtrtol 3 (a further 1.4 times, dropped for the comparator stalls) and xtrtol 2
+(kept). Measured on one thread with the machine otherwise idle, a typical run took 516.7 s
+before the digital clock and 254 s after it with xtrtol 3 (schematic core).

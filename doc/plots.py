@@ -31,7 +31,7 @@ def main(trace, output):
     bottom.plot(time, data["inj"], lw=0.6, c="C2")
     bottom.set_ylabel("inj (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle("convert bench, typical, schematic: 0.5 uA, then 4 uA", fontsize=10)
+    figure.suptitle("convert bench, typical, extracted core: 0.5 uA, then 4 uA", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=72)
 

@@ -30,38 +30,50 @@ While the comparator stays high it injects on every second clock, so full scale 
 
 ## Results
 
-Every figure below comes from the transistor-level schematic with estimated wire loads and
-the sequencer co-simulated in Icarus, from one whole `signoff run signoff/hyalinecharge.toml`
-(the power row from the sequencer's synthesised netlist at transistor level). No layout is
-drawn yet, so nothing here is extracted. signoff/pending lists every figure that is not met
-and every part that is not built.
+Every figure below is from one whole `.ci/run` of this version in a fresh clone, held to four
+cores of the development machine. The summing-node core (the OTA, its switches, Cf and the
+reference array) is drawn and extracted, and every converter bench simulates that extracted
+netlist; the other blocks are transistor-level schematics with estimated wire loads, and the
+sequencer is co-simulated in Icarus (the power row runs its synthesised netlist at transistor
+level). signoff/pending lists every figure that is not met and every part that is not built.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| charge per count at 0.5 uA, code 16 | 0.95 to 1.05 pC at typical; 0.88 to 1.12 pC | 0.9999 pC | 1.0959 pC | 0.9040 pC | convert |
-| charge per count at 4 uA against 0.5 uA | +-3 % | 0.43 % | 0.55 % | 0.46 % | convert |
-| the same, 8 mismatch samples at typical | +-3 % | 0.42 to 0.59 % | | | convert |
-| charge per count after trim, 0.5 uA (code chosen) | 0.98 to 1.02 pC | 0.9999 pC (16) | 0.9974 pC (7) | 0.9943 pC (26) | trim |
-| charge per count after trim, 4 uA | 0.98 to 1.02 pC | 1.0042 pC | 1.0038 pC | 0.9977 pC | trim |
-| summing-node leakage at 55 C | 10 fA at fast_hot | | | 7.39 fA | leak |
-| loop phase margin, Cs 9 to 65 pF | at least 50 deg | 122 to 125 deg | 119 to 121 deg | 123 to 126 deg | loop |
+| charge per count at 0.5 uA, code 16 | 0.95 to 1.05 pC at typical; 0.88 to 1.12 pC | 1.0059 pC | 1.0953 pC | 0.9166 pC | convert |
+| charge per count at 4 uA against 0.5 uA | +-3 % | 0.46 % | 0.49 % | 0.41 % | convert |
+| the same, 8 mismatch samples at typical | +-3 % | MISMATCH | | | convert |
+| one injection per crossing at 0.5 uA (counts injected twice) | 0 | 0 | 0 | 0 | convert |
+| shortest gap between counts at 4 uA | at least 2 clocks | 2 | 2 | 2 | convert |
+| charge per count after trim, 0.5 uA (code chosen) | 0.98 to 1.02 pC | 0.9949 pC (15) | 0.9957 pC (7) | 0.9993 pC (25) | trim |
+| charge per count after trim, 4 uA | 0.98 to 1.02 pC | 0.9994 pC | 1.0011 pC | 1.0031 pC | trim |
+| summing-node leakage at 55 C, extracted | 10 fA at fast_hot; 10 fA at slow MOS, 55 C | | 8.30 fA (at 55 C) | 7.39 fA | leak |
+| loop phase margin, Cs 9 to 65 pF, extracted loop | at least 50 deg | 118.8 to 120.5 deg | 116.7 to 117.7 deg | 118.8 to 120.7 deg | loop |
 | bias settling after a 10 us ramp | 20 us | 9.39 us | 9.32 us | 9.58 us | startup |
-| power at 4 uA, both supplies | 2 mW at typical | 0.816 mW | | | power |
-| charge per count at 4 uA after power-up with Cs at 0 V | 0.88 to 1.12 pC | 1.0034 pC | | | powerup |
+| power at 4 uA, both supplies | 2 mW at typical | POWER | | | power |
+| charge per count at 4 uA after power-up with Cs at 0 V, 9 and 65 pF | 0.88 to 1.12 pC | POWERUP | | | powerup |
 
-The code-16 charge follows the MIM capacitance corner (cap wcs and bcs move the unit by
-10 %), which is what the 5-bit trim takes out. The figure below (doc/convert_typical.png,
-written by doc/plots.py from the typical convert run) shows out, sum and the injections as
-the current steps from 0.5 to 4 uA.
+The code-16 charge follows the MIM capacitance corner (cap wcs and bcs move the unit by about
+9 %), which is what the 5-bit trim takes out. The figure below (doc/convert_typical.png,
+written by doc/plots.py from the typical convert run of the same CI run) shows out, sum and
+the injections as the current steps from 0.5 to 4 uA.
 
 ![convert run at typical](doc/convert_typical.png)
+
+The drawn core (doc/hc_core_layout.png, from `make layout-png`), from left to right: the
+reference array with its ring of dummies, the switches in their guard ring with Cf above
+them, the OTA's input pair in its own well, the nMOS mirror and second stage, Cc with the
+nulling resistor, and the pMOS current sources in the vdda well. It passes the
+kit's DRC with no error and matches its schematic in LVS (`signoff run signoff/hc_core.toml`).
+
+![hc_core layout](doc/hc_core_layout.png)
 
 ## Use
 
 The project needs the `signoff` command of this machine. It is the sign-off of the design,
 and only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every miss is on the
-pending list. It also needs ngspice 45 with OSDI, Icarus Verilog, Yosys with read_slang and
-the IHP SG13G2 kit under `$PDK_ROOT`.
+pending list. It also needs ngspice 45 with OSDI, Icarus Verilog, Yosys with read_slang,
+KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and the IHP SG13G2 kit under
+`$PDK_ROOT`. gdstk comes from PyPI into build/layout-venv.
 
 Set up and run the converter at one corner (the venv's python3 also serves the benches'
 post-processing):
@@ -77,20 +89,27 @@ Run the tests:
 make test
 ```
 
+`make layout` draws the summing-node core into build/gds/hc_core.gds (part of `make build`),
+and `make layout-png` renders doc/hc_core_layout.png from it.
 `make block BENCH=ota_ac CORNER=slow_cold` runs one of the blocks' own benches
 (tb/blocks/blocks.toml).
-`make signoff` runs the whole sign-off, and `.ci/run` does all of the above as CI does.
+`make reset-hold` runs the long reset case outside CI (reset held 100 us at 4 uA with 9 pF).
+`make signoff` runs the converter's sign-off, and `.ci/run` does all of the above as CI does,
+with `signoff run` on every configuration in signoff/: hyalinecharge.toml (the converter,
+kind models), hc_core.toml (the drawn core, kind analog: DRC, LVS, extraction and the
+leakage rows) and crossed.toml (the blocks' short benches at crossed corners).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; hc_core and hc_cfc are the levels above |
+| layout/ | the gdstk script that draws hc_core from the kit's PCells, and the script that renders its PNG |
 | rtl/ | the sequencer in SystemVerilog |
 | syn/ | synthesis of the sequencer onto sg13g2_stdcell for the power bench |
 | sizing/ | gm/ID tables of the kit's hv devices and each block's sizing script |
 | tb/ | the sign-off benches; tb/blocks/ holds each block's own benches |
 | hyalinecharge/ | the measurement (charge per count), the trim procedure and the trim bench |
 | tests/ | unit tests; tests/cases/ the sequencer's directed cases, tests/faults/ planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review and the design notes |
