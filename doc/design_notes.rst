@@ -379,12 +379,21 @@ Reset held at 4 uA
    through the reset, 8.5 mV below vcm, so nothing went to the substrate. Counted from the
    moment integrate began, with the state taken as reset should leave it, 51 counts gave
    1.0089 pC each (bound 0.34 %), against 1.0111 pC at 4 uA in the convert run at typical;
-   the first count came 4 clocks after integrate began and out peaked at 2.48 V.
+   the first count came 4 clocks after integrate began and out peaked at 2.48 V. The
+   power-up case with Cs at 0 V gave 1.0101 pC at 9 pF and 1.0096 pC at 65 pF (powerup,
+   typical, extracted core, the last CI run).
 
 CPU time of the benches
 -----------------------
 
-CPU_SUMMARY
+The last whole CI run of this version (.ci/run in a fresh clone, held to four cores of the
+development machine with taskset) took TOTAL_CPU CPU-minutes (user plus system, from the
+shell's `times`) and WALL minutes. Every ngspice run had a core of its own there, so the
+time of each run below is its wall time in that run, which equals its CPU time. A typical
+convert run alone took 4 to 5 minutes with xtrtol 3, and 8.7 minutes with xtrtol 2 in this
+run; the same runs cost 1.6 to 1.8 times as much CPU when several run at once on
+this machine, which is part of the total. An earlier whole run on all eight cores, with
+xtrtol 3 and while other work ran, took 182 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +402,34 @@ CPU_SUMMARY
      - simulated
      - runs
      - CPU time of one run
-CPU_ROWS
+   * - convert, each corner and mismatch sample
+     - 42.5 us, 0.5 uA then 4 uA
+     - 11
+     - 6.9 to 9.3 min
+   * - trim, each corner
+     - three runs of 16.6 us at 27 C, then the convert run at the corner
+     - 3
+     - 14.1 to 17.6 min
+   * - powerup
+     - 32 us, 10 us ramp, then 0.5 uA and 4 uA, at 9 and 65 pF
+     - 2
+     - 5.5 to 5.9 min
+   * - power
+     - 6.2 us at 4 uA, sequencer at transistor level (about 1500 devices)
+     - 1
+     - PWR
+   * - loop, startup, leak (and the start-up fault)
+     - AC, 40 us of bias start-up, DC
+     - 17
+     - under 10 s each
+   * - signoff/crossed.toml, every bench at 13 corners
+     - AC, DC and short transients
+     - 78
+     - under 5 s each
+   * - signoff/hc_core.toml
+     - DRC, LVS, extraction, leak, the layout fault
+     - 1
+     - about 1 minute in all
 
 The convert transient still misses the plan's 3 minute target (CONVERT_CPU). Each PSP
 evaluation costs about 10 us here, so the converter's 250 transistors cost about 4 ms an
