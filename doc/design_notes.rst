@@ -375,7 +375,8 @@ Counts after the longer reset hold
 
 Reset held at 4 uA
    `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it
-   (tb/reset_hold.sp, typical, extracted core, 7.9 CPU-minutes). Sp held iin at 1.4915 V
+   (tb/reset_hold.sp, typical, extracted core, 7.9 CPU-minutes, run with the deck as it
+   was before the bridge marks and with xtrtol 3; it was not run again after those changes). Sp held iin at 1.4915 V
    through the reset, 8.5 mV below vcm, so nothing went to the substrate. Counted from the
    moment integrate began, with the state taken as reset should leave it, 51 counts gave
    1.0089 pC each (bound 0.34 %), against 1.0111 pC at 4 uA in the convert run at typical;
