@@ -388,13 +388,15 @@ CPU time of the benches
 -----------------------
 
 The last whole CI run of this version (.ci/run in a fresh clone, held to four cores of the
-development machine with taskset) took TOTAL_CPU CPU-minutes (user plus system, from the
-shell's `times`) and WALL minutes. Every ngspice run had a core of its own there, so the
+development machine with taskset) took 169 CPU-minutes (user plus system, from the
+shell's `times`) and 52 minutes. Every ngspice run had a core of its own there, so the
 time of each run below is its wall time in that run, which equals its CPU time. A typical
 convert run alone took 4 to 5 minutes with xtrtol 3, and 8.7 minutes with xtrtol 2 in this
 run; the same runs cost 1.6 to 1.8 times as much CPU when several run at once on
 this machine, which is part of the total. An earlier whole run on all eight cores, with
-xtrtol 3 and while other work ran, took 182 CPU-minutes.
+xtrtol 3 and while other work ran, took 182 CPU-minutes. 169 CPU-minutes is inside the
+180-minute limit of CI but over the 140 that leaves room for the model and the flow, so it
+stays on signoff/pending with the convert transient's own target.
 
 .. list-table::
    :header-rows: 1
@@ -418,7 +420,7 @@ xtrtol 3 and while other work ran, took 182 CPU-minutes.
    * - power
      - 6.2 us at 4 uA, sequencer at transistor level (about 1500 devices)
      - 1
-     - PWR
+     - 17.3 min
    * - loop, startup, leak (and the start-up fault)
      - AC, 40 us of bias start-up, DC
      - 17
@@ -432,7 +434,7 @@ xtrtol 3 and while other work ran, took 182 CPU-minutes.
      - 1
      - about 1 minute in all
 
-The convert transient still misses the plan's 3 minute target (CONVERT_CPU). Each PSP
+The convert transient still misses the plan's 3 minute target (6.9 to 9.3 minutes a run in the last CI run). Each PSP
 evaluation costs about 10 us here, so the converter's 250 transistors cost about 4 ms an
 iteration, and an injection costs far more time points than the ramps between them: in the
 typical run the 13 us at 4 uA take two thirds of the 30,000 time points. Attempts, in order:

@@ -49,7 +49,7 @@ level). signoff/pending lists every figure that is not met and every part that i
 | summing-node leakage at 55 C, extracted | 10 fA at fast_hot; 10 fA at slow MOS, 55 C | | 8.30 fA (at 55 C) | 7.39 fA | leak |
 | loop phase margin, Cs 9 to 65 pF, extracted loop | at least 50 deg | 118.8 to 120.5 deg | 116.7 to 117.7 deg | 118.8 to 120.7 deg | loop |
 | bias settling after a 10 us ramp | 20 us | 9.39 us | 9.32 us | 9.58 us | startup |
-| power at 4 uA, both supplies | 2 mW at typical | POWER | | | power |
+| power at 4 uA, both supplies | 2 mW at typical | 0.820 mW | | | power |
 | charge per count at 4 uA after power-up with Cs at 0 V, 9 and 65 pF | 0.88 to 1.12 pC | 1.0101 pC (9 pF), 1.0096 pC (65 pF) | | | powerup |
 
 The code-16 charge follows the MIM capacitance corner (cap wcs and bcs move the unit by about
