@@ -164,7 +164,9 @@ corners, which added L1 to L8.
      - serious
      - A digital clock up to the co-simulated sequencer and a calmer boundary (design
        notes). .ci/run prints its own CPU time.
-     - The CPU time of each bench and of a whole CI run, in the design notes.
+     - The CPU time of each bench and of a whole CI run, in the design notes: 169
+       CPU-minutes in the last clean-clone run, inside 180 but over the 140 aimed at, so it
+       stays on signoff/pending.
    * - L8
      - The 4 uA window ended at the trace's last point, so its truncation check could not
        fire, and a low current above about 0.9 uA gave no figure for want of a quiet
