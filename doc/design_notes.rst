@@ -345,13 +345,16 @@ Stalls at the comparator's flip in mismatch samples
    slow_cold runs, at about 5 % more CPU than 3, so the converter benches use 2.
 
 Runs at other currents at fast_hot
-   With the mended boundary (and xtrtol 1, before it went to 2), convert runs at fast_hot,
-   code 16, with other low currents before the step to 4 uA all finished (`signoff sim signoff/hyalinecharge.toml convert --corner
-   fast_hot --at i_low=...`, extracted core). 0.1 uA held for 124 us: 0.9161 pC at 0.1 uA
+   With the mended boundary, xtrtol 2 and the decks of this version (static pins with no
+   buffer, the run ending 7.5 us after the step), convert runs at fast_hot, code 16, with
+   other low currents before the step to 4 uA all finished (`signoff sim
+   signoff/hyalinecharge.toml convert --corner fast_hot --at i_low=...`, extracted core).
+   0.1 uA held for 124 us (`--at t_step=124u --at t_stop=131.5u`): 0.9161 pC at 0.1 uA
    (12 counts), 0.9204 pC at 4 uA. 1 uA: 0.9173 and 0.9204 pC. 2.25 uA: 0.9186 and
    0.9204 pC. With no quiet stretch above 1 uA, Cf came from the charge balance between
    injections: 1.804 pF at 1 and 2.25 uA against 1.811 pF from the slope at 0.1 uA. The
    untrimmed charge is low because the unit is small at cap bcs, which the trim takes out.
+   The same runs with xtrtol 1 and the earlier decks gave the same figures to four digits.
 
 Trim bench lost the sequencer in a folder with capitals
    ngspice lowercases the strings of a model card, so the trim bench's absolute path to the
@@ -363,26 +366,59 @@ Trim bench lost the sequencer in a folder with capitals
 Too few counts at 4 uA at slow_cold
    Cref is 10 % larger at cap wcs, so 4 uA gives only 3.65 counts a microsecond, and the
    first convert run at slow_cold had 37 counts where the measurement needs 40, and 9
-   counts at 0.5 uA where it needs 10. The 0.5 uA part now ends at 27.8 us and the 4 uA
-   part is 13 us long, enough for 1.12 pC a count.
+   counts at 0.5 uA where it needs 10. The 0.5 uA part then ended at 27.8 us and the 4 uA
+   part was 13 us long, enough for 1.12 pC a count (later 7.5 us, below).
 
 Counts after the longer reset hold
    The 24-clock hold starts integrate 0.8 us later, which left exactly 10 counts at 0.5 uA
    at typical (extracted core), the least that the measurement takes, and would have left 9
-   at slow_cold. The 0.5 uA part now ends at 29.5 us and the run at 42.5 us. The trim runs
+   at slow_cold. The 0.5 uA part now ends at 29.5 us (and the run then ended at 42.5 us,
+   later 37 us, below). The trim runs
    step at 8.8 us, so that two counts at 0.5 uA still give Cf at cap wcs, and the power run
    is 6.2 us long, so that its eleventh injection lies inside it.
 
+Whole CI over 140 CPU-minutes
+   The whole CI took 169 CPU-minutes, over the 140 that leave room for the model and the
+   flow. A profile of a typical convert run cut at 34 us (ngspice's rusage and perf)
+   put 84 % of the run in the devices' load, most of it the PSP evaluation, with 62,665
+   Newton iterations for 17,684 time points: the CPU time goes as Newton iterations times
+   transistors, not as the time points alone. Attempts, each a whole typical convert run
+   beside the baseline (several runs at once, so only the ratios count):
+
+   - Longer steps between events (10 and 20 ns instead of 5): 14 and 21 % fewer time points
+     and the same CPU time within 1 %; at 20 ns the Icarus shim logged a time reversal.
+     Not kept.
+   - The seven kit buffers on static pins (five trim pins, rst_n and isolate) drove nothing
+     that moves, and left with no other change: 393 against 455 CPU-s (14 % less), every
+     figure the same to five digits. Kept in convert, powerup and reset_hold.
+   - The 4 uA part costs about 28 CPU-s a microsecond against about 3 at 0.5 uA, where an
+     injection comes every 2 us instead of every 0.25 us: a run 6 us shorter at 4 uA took
+     284 against 455 CPU-s. Each charge estimate is corrected by the integrator's state at
+     both ends, so its error does not fall with the count; cut to 21 to 25 counts, the
+     traces of earlier whole runs gave the charge of their 42 to 51 counts within 0.015 %
+     (typical 1.01052 against 1.01054 pC, fast_hot 0.92037 against 0.92037 pC, slow_cold
+     1.10078 against 1.10066 pC, a mismatch sample 1.01055 against 1.01057 pC). The
+     measurement now takes 20 counts at 4 uA, and the run ends at 37 us, 7.5 us after the
+     step, which holds 23 counts at 1.12 pC, the top of count_every_corner (a unit test
+     checks the deck's own timing at 0.88, 1.0 and 1.12 pC). The powerup run's last 4 uA
+     part is cut the same way, to 7.5 us. Kept.
+   - Both together: a typical convert run took 365 against 548 CPU-s side by side (four
+     runs at once), and 316 CPU-s with one other run beside it, with q05 1.00586 and q4
+     1.01053 pC against 1.00587 and 1.01054 pC. That is still over the plan's 3 minutes
+     (convert_cpu_time on signoff/pending).
+   - The power bench ran at reltol 1e-4 with no reason on record. At the default 1e-3 it
+     took 538 and 622 CPU-s against 1241 CPU-s, with 0.8213 against 0.8201 mW (0.15 %).
+     Kept.
+
 Reset held at 4 uA
    `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it
-   (tb/reset_hold.sp, typical, extracted core, 7.9 CPU-minutes, run with the deck as it
-   was before the bridge marks and with xtrtol 3; it was not run again after those changes). Sp held iin at 1.4915 V
-   through the reset, 8.5 mV below vcm, so nothing went to the substrate. Counted from the
-   moment integrate began, with the state taken as reset should leave it, 51 counts gave
-   1.0089 pC each (bound 0.34 %), against 1.0111 pC at 4 uA in the convert run at typical;
-   the first count came 4 clocks after integrate began and out peaked at 2.48 V. The
-   power-up case with Cs at 0 V gave 1.0101 pC at 9 pF and 1.0096 pC at 65 pF (powerup,
-   typical, extracted core, the last CI run).
+   (tb/reset_hold.sp, typical, extracted core, the deck of this version, 7.3 CPU-minutes).
+   Sp held iin at 1.4915 V through the reset, 8.5 mV below vcm, so nothing went to the
+   substrate. Counted from the moment integrate began, with the state taken as reset should
+   leave it, 51 counts gave 1.0096 pC each (bound 0.33 %), against 1.0105 pC at 4 uA in
+   the convert run at typical; the first count came 4 clocks after integrate began and out
+   peaked at 2.48 V. The power-up case with Cs at 0 V gave 1.0098 pC at 9 pF and 1.0093 pC
+   at 65 pF (`signoff sim ... powerup --corner typical`, extracted core, this version).
 
 CPU time of the benches
 -----------------------

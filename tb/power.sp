@@ -53,8 +53,9 @@ Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd
 .control
 set num_threads=1
 * Steps of 2 ns at most: with 10 ns (gear) and 5 ns (trapezoidal) the solver stalled at clock
-* edges of the stdcell flops and at the first injection.
-option method=gear reltol=1e-4
+* edges of the stdcell flops and at the first injection. The default reltol (1e-3) gives the
+* power of reltol 1e-4 to 0.2 % at half the CPU time (design notes).
+option method=gear
 save v(inj) v(vdda_s) v(vddd_s) i(Vdda) i(Vddd) v(xdut.out)
 tran 1n $&t_stop 0 2n uic
 let p_analog = -v(vdda_s) * i(Vdda)

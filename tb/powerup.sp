@@ -3,7 +3,7 @@ hyalinecharge powerup: 10 us vdda ramp with Cs at 0 V and 4 uA, then counts afte
 .include ../cells/hc_cfc.spice
 
 .param code=16
-.param i_low=0.5u i_high=4u t_step=20.2u t_stop=32u
+.param i_low=0.5u i_high=4u t_step=20.2u t_stop=27.7u
 .param csrc=65p
 .param t_release=12u t_ramp=10u
 .csparam t_stop={t_stop}
@@ -26,7 +26,7 @@ Rvth vth_s vth 50
 Cvth vth 0 100n
 
 * The chamber draws 4 uA through the ramp and the reset, then 0.5 uA for two counts, which
-* give Cf, then 4 uA again.
+* give Cf, then 4 uA again for 7.5 us, at least 20 counts up to 1.12 pC.
 Iin iin 0 pwl(0 {i_high} {t_release + 1.8u} {i_high} {t_release + 1.81u} {i_low} {t_step} {i_low} {t_step + 10n} {i_high})
 Csrc iin 0 {csrc}
 
@@ -37,25 +37,21 @@ Vclk_ctl clk_ctl 0 0
 aclk clk_ctl d_clk clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=356.04)
 
-* reset and isolate pins, each through a pad-side resistance into a kit buffer
+* Reset and isolate pins, each through a pad-side resistance. They reach the sequencer
+* alone, so they enter it through the bridge with no kit buffer of their own.
 Vrst rst_s 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vddd})
-Rrst rst_s rst_p 1k
-Xbrst rst_n rst_p vddd 0 sg13g2_buf_1
+Rrst rst_s rst_n 1k
 Viso iso_s 0 0
-Riso iso_s iso_p 1k
-Xbiso isolate iso_p vddd 0 sg13g2_buf_1
+Riso iso_s isolate 1k
 
-* trim pins, static
-Vt0 t0_s 0 {vddd * (code - 2 * floor(code / 2))}
-Vt1 t1_s 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
-Vt2 t2_s 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
-Vt3 t3_s 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
-Vt4 t4_s 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
-Xbt0 trim0 t0_s vddd 0 sg13g2_buf_1
-Xbt1 trim1 t1_s vddd 0 sg13g2_buf_1
-Xbt2 trim2 t2_s vddd 0 sg13g2_buf_1
-Xbt3 trim3 t3_s vddd 0 sg13g2_buf_1
-Xbt4 trim4 t4_s vddd 0 sg13g2_buf_1
+* Trim pins, static, straight from their sources. A kit buffer on each pin drove nothing
+* that moves and cost 28 transistors in every Newton iteration, about 14 % of a convert
+* run's CPU time (design notes).
+Vt0 trim0 0 {vddd * (code - 2 * floor(code / 2))}
+Vt1 trim1 0 {vddd * (floor(code / 2) - 2 * floor(code / 4))}
+Vt2 trim2 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
+Vt3 trim3 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
+Vt4 trim4 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
 
 * Sequencer, co-simulated in Icarus. Its outputs leave 5 ns after the clock edge, one
 * maximum step. ngspice runs Icarus only up to accepted time points, and an output that

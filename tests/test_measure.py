@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -42,6 +43,21 @@ def test_known_charge_both_currents(tmp_path, charge, gbw):
     assert abs(high - charge) <= max(figures["bound4_pct"] / 100 * high, 1e-3 * charge)
     assert figures["n05"] >= 10 and figures["n4"] >= 40
     assert abs(figures["q_step_pct"]) < 0.1
+
+
+# The deck's own timing: its 4 uA window must hold the counts that the measurement takes
+# up to 1.12 pC, the top of count_every_corner, and measure the charge there.
+@pytest.mark.parametrize("charge", [0.88e-12, 1.0e-12, 1.12e-12])
+def test_deck_window_at_the_ends_of_the_row(tmp_path, charge):
+    deck = deck_params(Path(__file__).resolve().parent.parent / "tb" / "convert.sp")
+    params = {key: deck[key] for key in PARAMS}
+    data = synthetic.run(charge, [(0, deck["i_low"]), (deck["t_step"], deck["i_high"])],
+                         t_stop=deck["t_stop"])
+    figures = convert.analyse(write(tmp_path, data), params)
+    assert figures["n4"] >= convert.MIN_COUNTS_HIGH
+    assert figures["n05"] >= convert.MIN_COUNTS_LOW
+    assert figures["q4_pc"] * 1e-12 == pytest.approx(charge, rel=1e-3)
+    assert figures["q05_pc"] * 1e-12 == pytest.approx(charge, rel=1e-3)
 
 
 def test_one_injection_per_crossing_at_low_current(tmp_path):
