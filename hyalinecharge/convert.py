@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasurementError, Trace, charge_per_count, feedback_capacitance,
-                      rising_edges, step_error_pct)
+                      print_figures, rising_edges, step_error_pct)
 from .spice import deck_params, read_wrdata
 
 SIGNALS = ("inj", "out", "sum", "comp", "iin", "overload")
@@ -89,17 +89,14 @@ def main(argv=None):
     parser.add_argument("--cf-only-low", action="store_true",
                         help="use the low current only for Cf, too few counts to measure it")
     args = parser.parse_args(argv)
-    args.trace, args.deck = folder / args.trace, folder / args.deck
-    try:
-        if not args.deck.exists():
-            raise MeasurementError(f"no deck at {args.deck}")
-        figures = analyse(args.trace, deck_params(args.deck), measure_low=not args.cf_only_low)
-    except MeasurementError as error:
-        print(f"convert measurement failed: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+    def figures():
+        deck = folder / args.deck
+        if not deck.exists():
+            raise MeasurementError(f"no deck at {deck}")
+        return analyse(folder / args.trace, deck_params(deck), measure_low=not args.cf_only_low)
+
+    return print_figures("convert", figures)
 
 
 if __name__ == "__main__":

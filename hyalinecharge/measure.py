@@ -172,3 +172,17 @@ def step_error_pct(q_low, q_high):
     if not (q_low > 0 and q_high > 0):
         raise MeasurementError("charges must be positive")
     return 100.0 * (q_high / q_low - 1.0)
+
+
+def print_figures(what, figures_of):
+    """Prints figures_of()'s figures as NAME = VALUE lines, or why there are none.
+
+    Returns the exit status of a post-processing command: 1 with no figure."""
+    try:
+        figures = figures_of()
+    except MeasurementError as error:
+        print(f"{what} measurement failed: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

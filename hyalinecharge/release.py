@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from .convert import CLOCK, NODE_PARASITIC
-from .measure import (MeasurementError, Trace, feedback_capacitance, rising_edges, sample,
-                      STATE_TOLERANCE)
+from .measure import (MeasurementError, Trace, feedback_capacitance, print_figures,
+                      rising_edges, sample, STATE_TOLERANCE)
 from .spice import deck_params, read_wrdata
 
 SIGNALS = ("inj", "out", "sum", "iin", "en")
@@ -83,17 +83,14 @@ def main(argv=None):
     parser.add_argument("--trace", default="release.dat", help="trace, relative to $SIGNOFF_DIR")
     parser.add_argument("--deck", default="run.sp", help="deck, relative to $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    try:
+
+    def figures():
         deck = folder / args.deck
         if not deck.exists():
             raise MeasurementError(f"no deck at {deck}")
-        figures = analyse(folder / args.trace, deck_params(deck))
-    except MeasurementError as error:
-        print(f"release measurement failed: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return analyse(folder / args.trace, deck_params(deck))
+
+    return print_figures("release", figures)
 
 
 if __name__ == "__main__":
