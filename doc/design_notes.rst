@@ -388,14 +388,15 @@ Whole CI over 140 CPU-minutes
    - Longer steps between events (10 and 20 ns instead of 5): 14 and 21 % fewer time points
      and the same CPU time within 1 %; at 20 ns the Icarus shim logged a time reversal.
      Not kept.
-   - The seven kit buffers on static pins (five trim pins, rst_n and isolate) drove nothing
-     that moves, and left with no other change: 393 against 455 CPU-s (14 % less), every
-     figure the same to five digits. Kept in convert, powerup and reset_hold.
+   - The seven kit buffers on static pins (five trim pins, and rst_n and isolate, which
+     reach only the co-simulated sequencer) drove nothing that moves. Without them:
+     393 against 455 CPU-s (14 % less), every figure the same to five digits. Kept in
+     convert, powerup and reset_hold.
    - The 4 uA part costs about 28 CPU-s a microsecond against about 3 at 0.5 uA, where an
      injection comes every 2 us instead of every 0.25 us: a run 6 us shorter at 4 uA took
      284 against 455 CPU-s. Each charge estimate is corrected by the integrator's state at
-     both ends, so its error does not fall with the count; cut to 21 to 25 counts, the
-     traces of earlier whole runs gave the charge of their 42 to 51 counts within 0.015 %
+     both ends, so its error does not fall with the count; cut to 20 to 25 counts, the
+     traces of earlier runs gave the charge of their 42 to 51 counts within 0.015 %
      (typical 1.01052 against 1.01054 pC, fast_hot 0.92037 against 0.92037 pC, slow_cold
      1.10078 against 1.10066 pC, a mismatch sample 1.01055 against 1.01057 pC). The
      measurement now takes 20 counts at 4 uA, and the run ends at 37 us, 7.5 us after the
@@ -410,6 +411,9 @@ Whole CI over 140 CPU-minutes
      took 538 and 622 CPU-s against 1241 CPU-s, with 0.8213 against 0.8201 mW (0.15 %).
      Kept.
 
+   The next whole CI run, held to two cores, took 120.7 CPU-minutes (below); its figures
+   are those of the README.
+
 Reset held at 4 uA
    `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it
    (tb/reset_hold.sp, typical, extracted core, the deck of this version, 7.3 CPU-minutes).
@@ -423,16 +427,14 @@ Reset held at 4 uA
 CPU time of the benches
 -----------------------
 
-The last whole CI run of this version (.ci/run in a fresh clone, held to four cores of the
-development machine with taskset) took 169 CPU-minutes (user plus system, from the
-shell's `times`) and 52 minutes. Every ngspice run had a core of its own there, so the
-time of each run below is its wall time in that run, which equals its CPU time. A typical
-convert run alone took 4 to 5 minutes with xtrtol 3, and 8.7 minutes with xtrtol 2 in this
-run; the same runs cost 1.6 to 1.8 times as much CPU when several run at once on
-this machine, which is part of the total. An earlier whole run on all eight cores, with
-xtrtol 3 and while other work ran, took 182 CPU-minutes. 169 CPU-minutes is inside the
-180-minute limit of CI but over the 140 that leaves room for the model and the flow, so it
-stays on signoff/pending with the convert transient's own target.
+The last whole CI run of this version (.ci/run in a fresh clone with an empty HOME, held to
+two cores of the development machine with taskset, as on a 2-core CI machine) took 120.7
+CPU-minutes (user 119.9 plus system 0.7, from the shell's `times`) and 61.5 minutes.
+signoff ran two jobs at a time there, each ngspice run on a core of its own, so the time of
+each run below is its wall time in that run, which equals its CPU time. The run before the
+changes of the note "Whole CI over 140 CPU-minutes", held to four cores, took 169
+CPU-minutes and 52 minutes; runs cost more CPU when more of them share this machine, so the
+two totals differ by more than the changes alone.
 
 .. list-table::
    :header-rows: 1
@@ -442,21 +444,21 @@ stays on signoff/pending with the convert transient's own target.
      - runs
      - CPU time of one run
    * - convert, each corner and mismatch sample
-     - 42.5 us, 0.5 uA then 4 uA
+     - 37 us, 0.5 uA then 4 uA
      - 11
-     - 6.9 to 9.3 min
+     - 4.4 to 6.4 min (58 min in all)
    * - trim, each corner
-     - three runs of 16.6 us at 27 C, then the convert run at the corner
+     - two or three runs of 16.6 us at 27 C, then the convert run at the corner
      - 3
-     - 14.1 to 17.6 min
+     - 10.9 to 15.7 min (41 min in all)
    * - powerup
-     - 32 us, 10 us ramp, then 0.5 uA and 4 uA, at 9 and 65 pF
+     - 27.7 us, 10 us ramp, then 4 uA, 0.5 uA and 4 uA, at 9 and 65 pF
      - 2
-     - 5.5 to 5.9 min
+     - 3.7 and 4.1 min
    * - power
      - 6.2 us at 4 uA, sequencer at transistor level (about 1500 devices)
      - 1
-     - 17.3 min
+     - 9.9 min
    * - loop, startup, leak (and the start-up fault)
      - AC, 40 us of bias start-up, DC
      - 17
@@ -464,21 +466,23 @@ stays on signoff/pending with the convert transient's own target.
    * - signoff/crossed.toml, every bench at 13 corners
      - AC, DC and short transients
      - 78
-     - under 5 s each
+     - about 1 minute in all
    * - signoff/hc_core.toml
      - DRC, LVS, extraction, leak, the layout fault
      - 1
-     - about 1 minute in all
+     - under 1 minute in all
 
-The convert transient still misses the plan's 3 minute target (6.9 to 9.3 minutes a run in the last CI run). Each PSP
-evaluation costs about 10 us here, so the converter's 250 transistors cost about 4 ms an
-iteration, and an injection costs far more time points than the ramps between them: in the
-typical run the 13 us at 4 uA take two thirds of the 30,000 time points. Attempts, in order:
-KLU (15 % faster with 0.5 ns steps, slower with larger ones, not kept); a 10 ns step cap
-(2.1 times faster, kept, later 5 ns for robustness); removing the clock buffer (1.8 times
-faster, kept); trapezoidal integration (25 % faster than gear, kept, later dropped for the
-stalls at gate edges); looser reltol (no gain); a digital clock into the co-simulated
-sequencer with 2 ns bridge ramps (1.8 times faster, kept, once the boundary no longer
-stalled); xtrtol 3 (a further 1.4 times, dropped for the comparator stalls) and xtrtol 2
-(kept). Measured on one thread with the machine otherwise idle, a typical run took 516.7 s
-before the digital clock and 254 s after it with xtrtol 3 (schematic core).
+The convert transient still misses the plan's 3 minute target (4.4 to 6.4 minutes a run in
+the last CI run, 5.3 minutes at typical with one other run beside it). Each PSP evaluation
+costs about 10 us here, so the converter's 250 transistors cost about 4 ms an iteration, and
+an injection costs far more than the ramps between them: the 4 uA part takes about 28 CPU-s
+a microsecond against 3 at 0.5 uA. Attempts, in order: KLU (15 % faster with 0.5 ns steps,
+slower with larger ones, not kept); a 10 ns step cap (2.1 times faster, kept, later 5 ns
+for robustness); removing the clock buffer (1.8 times faster, kept); trapezoidal
+integration (25 % faster than gear, kept, later dropped for the stalls at gate edges);
+looser reltol (no gain); a digital clock into the co-simulated sequencer with 2 ns bridge
+ramps (1.8 times faster, kept, once the boundary no longer stalled); xtrtol 3 (a further
+1.4 times, dropped for the comparator stalls) and xtrtol 2 (kept); 10 and 20 ns step caps
+(no gain); no kit buffers on static pins (14 %, kept); the 4 uA part cut from 13 to 7.5 us
+(about 35 %, kept). Measured on one thread with the machine otherwise idle, a typical run
+took 516.7 s before the digital clock and 254 s after it with xtrtol 3 (schematic core).

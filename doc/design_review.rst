@@ -162,11 +162,13 @@ corners, which added L1 to L8.
      - The whole CI was near 170 CPU-minutes, which a 2-core machine cannot finish in
        120 minutes once the extracted core, the model and the flow are added.
      - serious
-     - A digital clock up to the co-simulated sequencer and a calmer boundary (design
-       notes). .ci/run prints its own CPU time.
-     - The CPU time of each bench and of a whole CI run, in the design notes: 169
-       CPU-minutes in the last clean-clone run, inside 180 but over the 140 aimed at, so it
-       stays on signoff/pending.
+     - A digital clock up to the co-simulated sequencer and a calmer boundary; no kit
+       buffers on static pins; the 4 uA part of the converter runs cut to 20 counts, since
+       the state-corrected estimate does not need more; the power bench at the default
+       reltol (design notes). .ci/run prints its own CPU time.
+     - The CPU time of each bench and of a whole CI run, in the design notes: 121
+       CPU-minutes and 61 minutes in the last clean-clone run held to two cores, within the
+       140 that leave room for the model and the flow.
    * - L8
      - The 4 uA window ended at the trace's last point, so its truncation check could not
        fire, and a low current above about 0.9 uA gave no figure for want of a quiet

@@ -30,9 +30,10 @@ While the comparator stays high it injects on every second clock, so full scale 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` of this version in a fresh clone, held to four
-cores of the development machine. The summing-node core (the OTA, its switches, Cf and the
-reference array) is drawn and extracted, and every converter bench simulates that extracted
+Every figure below is from one whole `.ci/run` of this version in a fresh clone, held to two
+cores of the development machine (120.7 CPU-minutes, 61.5 minutes). The summing-node core
+(the OTA, its switches, Cf and the reference array) is drawn and extracted, and every
+converter bench simulates that extracted
 netlist; the other blocks are transistor-level schematics with estimated wire loads, and the
 sequencer is co-simulated in Icarus (the power row runs its synthesised netlist at transistor
 level). signoff/pending lists every figure that is not met and every part that is not built.
@@ -40,8 +41,8 @@ level). signoff/pending lists every figure that is not met and every part that i
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | charge per count at 0.5 uA, code 16 | 0.95 to 1.05 pC at typical; 0.88 to 1.12 pC | 1.0059 pC | 1.0953 pC | 0.9166 pC | convert |
-| charge per count at 4 uA against 0.5 uA | +-3 % | 0.46 % | 0.49 % | 0.41 % | convert |
-| the same, 8 mismatch samples at typical | +-3 % | 0.45 to 0.48 % | | | convert |
+| charge per count at 4 uA against 0.5 uA | +-3 % | 0.46 % | 0.49 % | 0.42 % | convert |
+| the same, 8 mismatch samples at typical | +-3 % | 0.44 to 0.49 % | | | convert |
 | one injection per crossing at 0.5 uA (counts injected twice) | 0 | 0 | 0 | 0 | convert |
 | shortest gap between counts at 4 uA | at least 2 clocks | 2 | 2 | 2 | convert |
 | charge per count after trim, 0.5 uA (code chosen) | 0.98 to 1.02 pC | 0.9949 pC (15) | 0.9957 pC (7) | 0.9993 pC (25) | trim |
@@ -49,8 +50,8 @@ level). signoff/pending lists every figure that is not met and every part that i
 | summing-node leakage at 55 C, extracted | 10 fA at fast_hot; 10 fA at slow MOS, 55 C | | 8.30 fA (at 55 C) | 7.39 fA | leak |
 | loop phase margin, Cs 9 to 65 pF, extracted loop | at least 50 deg | 118.8 to 120.5 deg | 116.7 to 117.7 deg | 118.8 to 120.7 deg | loop |
 | bias settling after a 10 us ramp | 20 us | 9.39 us | 9.32 us | 9.58 us | startup |
-| power at 4 uA, both supplies | 2 mW at typical | 0.820 mW | | | power |
-| charge per count at 4 uA after power-up with Cs at 0 V, 9 and 65 pF | 0.88 to 1.12 pC | 1.0101 pC (9 pF), 1.0096 pC (65 pF) | | | powerup |
+| power at 4 uA, both supplies | 2 mW at typical | 0.821 mW | | | power |
+| charge per count at 4 uA after power-up with Cs at 0 V, 9 and 65 pF | 0.88 to 1.12 pC | 1.0098 pC (9 pF), 1.0093 pC (65 pF) | | | powerup |
 
 The code-16 charge follows the MIM capacitance corner (cap wcs and bcs move the unit by about
 9 %), which is what the 5-bit trim takes out. The figure below (doc/convert_typical.png,
