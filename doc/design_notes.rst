@@ -411,8 +411,9 @@ Whole CI over 140 CPU-minutes
      took 538 and 622 CPU-s against 1241 CPU-s, with 0.8213 against 0.8201 mW (0.15 %).
      Kept.
 
-   The next whole CI run, held to two cores, took 120.7 CPU-minutes (below); its figures
-   are those of the README.
+   The next whole CI run, held to two cores, took 120.7 CPU-minutes, and a second one of
+   the same code 178.4, as the machine ran slower (below); their figures, equal to the last
+   digit, are those of the README.
 
 Reset held at 4 uA
    `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it
@@ -435,6 +436,15 @@ each run below is its wall time in that run, which equals its CPU time. The run 
 changes of the note "Whole CI over 140 CPU-minutes", held to four cores, took 169
 CPU-minutes and 52 minutes; runs cost more CPU when more of them share this machine, so the
 two totals differ by more than the changes alone.
+
+A second whole run of the same code (only the README differed), in another fresh clone held
+to the same two cores an hour later with nothing else running, took 178.4 CPU-minutes (user
+177.4 plus system 1.1) and 90.4 minutes, with every figure equal to the last digit. Every
+run in it took 1.3 to 1.8 times as long: power 17.5 against 9.9 minutes with the same deck,
+convert 5.8 to 9.7 against 4.4 to 6.4, trim 13.7 to 22.8 against 10.9 to 15.7. The CPU time
+of the same work on this machine thus moves by up to 1.5 times from one hour to the next,
+and the 140 CPU-minutes aimed at were met in one of the two runs only; both are inside the
+180 of CI. ci_cpu_time stays on signoff/pending. The table gives the first run.
 
 .. list-table::
    :header-rows: 1

@@ -166,9 +166,10 @@ corners, which added L1 to L8.
        buffers on static pins; the 4 uA part of the converter runs cut to 20 counts, since
        the state-corrected estimate does not need more; the power bench at the default
        reltol (design notes). .ci/run prints its own CPU time.
-     - The CPU time of each bench and of a whole CI run, in the design notes: 121
-       CPU-minutes and 61 minutes in the last clean-clone run held to two cores, within the
-       140 that leave room for the model and the flow.
+     - The CPU time of each bench and of a whole CI run, in the design notes: two
+       clean-clone runs of the same code held to two cores took 121 and 178 CPU-minutes
+       (61 and 90 minutes), as the machine ran slower in the second; both are inside 180,
+       and 140 was met in one only, so it stays on signoff/pending.
    * - L8
      - The 4 uA window ended at the trace's last point, so its truncation check could not
        fire, and a low current above about 0.9 uA gave no figure for want of a quiet

@@ -31,12 +31,13 @@ While the comparator stays high it injects on every second clock, so full scale 
 ## Results
 
 Every figure below is from one whole `.ci/run` of this version in a fresh clone, held to two
-cores of the development machine (120.7 CPU-minutes, 61.5 minutes). The summing-node core (the
-OTA, its switches, Cf and the reference array) is drawn and extracted, and every converter
-bench simulates that extracted netlist; the other blocks are transistor-level schematics with
-estimated wire loads, and the sequencer is co-simulated in Icarus (the power row runs its
-synthesised netlist at transistor level). signoff/pending lists every figure that is not met
-and every part that is not built.
+cores of the development machine (120.7 CPU-minutes, 61.5 minutes; a second run of the same
+code took 178.4 CPU-minutes and 90.4 minutes, as the machine ran slower, with the same
+figures). The summing-node core (the OTA, its switches, Cf and the reference array) is drawn
+and extracted, and every converter bench simulates that extracted netlist; the other blocks
+are transistor-level schematics with estimated wire loads, and the sequencer is co-simulated
+in Icarus (the power row runs its synthesised netlist at transistor level). signoff/pending
+lists every figure that is not met and every part that is not built.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
