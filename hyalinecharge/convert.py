@@ -22,8 +22,8 @@ RESET_SETTLE = (HOLD_CLOCKS + 3) * CLOCK
 STEP_SETTLE = 1e-6
 MIN_COUNTS_LOW = 10
 # Each estimate is corrected by the integrator's state at its two ends, so its error does
-# not shrink with the count: on the same runs, 20 to 25 counts at 4 uA gave the charge of
-# 42 to 51 counts within 0.015 %, and the printed bound covers the rest.
+# not shrink with the count: cut to 20 to 25 counts at 4 uA, traces of 42 to 51 counts gave
+# the same charge within 0.015 % (design notes), and the printed bound covers the rest.
 MIN_COUNTS_HIGH = 20
 NOMINAL_CHARGE = 1e-12
 
