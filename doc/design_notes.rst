@@ -444,7 +444,11 @@ run in it took 1.3 to 1.8 times as long: power 17.5 against 9.9 minutes with the
 convert 5.8 to 9.7 against 4.4 to 6.4, trim 13.7 to 22.8 against 10.9 to 15.7. The CPU time
 of the same work on this machine thus moves by up to 1.5 times from one hour to the next,
 and the 140 CPU-minutes aimed at were met in one of the two runs only; both are inside the
-180 of CI. ci_cpu_time stays on signoff/pending. The table gives the first run.
+180 of CI. A third run (commit a970cd0, a comment changed since), as CI runs it with no
+taskset, so on all eight cores with eight jobs at once, was green in 30.9 minutes and took
+180.4 CPU-minutes (user 179.1 plus system 1.2): just over the 180 of CI, since runs cost
+more CPU when more of them share this machine. ci_cpu_time stays on signoff/pending. The
+table gives the first run.
 
 .. list-table::
    :header-rows: 1
