@@ -355,6 +355,9 @@ Runs at other currents at fast_hot
    injections: 1.804 pF at 1 and 2.25 uA against 1.811 pF from the slope at 0.1 uA. The
    untrimmed charge is low because the unit is small at cap bcs, which the trim takes out.
    The same runs with xtrtol 1 and the earlier decks gave the same figures to four digits.
+   They were run again with the decks of the note "Counts at 4 uA, fingers of the drawn
+   OTA, and the charge floor" (40 counts at 4 uA, chgtol 1e-13) and finished again; the
+   figures are in that note.
 
 Trim bench lost the sequencer in a folder with capitals
    ngspice lowercases the strings of a model card, so the trim bench's absolute path to the
@@ -367,13 +370,13 @@ Too few counts at 4 uA at slow_cold
    Cref is 10 % larger at cap wcs, so 4 uA gives only 3.65 counts a microsecond, and the
    first convert run at slow_cold had 37 counts where the measurement needs 40, and 9
    counts at 0.5 uA where it needs 10. The 0.5 uA part then ended at 27.8 us and the 4 uA
-   part was 13 us long, enough for 1.12 pC a count (later 7.5 us, below).
+   part was 13 us long, enough for 1.12 pC a count (later 7.5 us, and 13 us again, below).
 
 Counts after the longer reset hold
    The 24-clock hold starts integrate 0.8 us later, which left exactly 10 counts at 0.5 uA
    at typical (extracted core), the least that the measurement takes, and would have left 9
    at slow_cold. The 0.5 uA part now ends at 29.5 us (and the run then ended at 42.5 us,
-   later 37 us, below). The trim runs
+   later 37 us, and 42.5 us again, below). The trim runs
    step at 8.8 us, so that two counts at 0.5 uA still give Cf at cap wcs, and the power run
    is 6.2 us long, so that its eleventh injection lies inside it.
 
@@ -402,7 +405,8 @@ Whole CI over 140 CPU-minutes
      measurement now takes 20 counts at 4 uA, and the run ends at 37 us, 7.5 us after the
      step, which holds 23 counts at 1.12 pC, the top of count_every_corner (a unit test
      checks the deck's own timing at 0.88, 1.0 and 1.12 pC). The powerup run's last 4 uA
-     part is cut the same way, to 7.5 us. Kept.
+     part is cut the same way, to 7.5 us. Kept then; withdrawn later, since the
+     specification's measurement takes 40 counts at 4 uA (below).
    - Both together: a typical convert run took 365 against 548 CPU-s side by side (four
      runs at once), and 316 CPU-s with one other run beside it, with q05 1.00586 and q4
      1.01053 pC against 1.00587 and 1.01054 pC. That is still over the plan's 3 minutes
@@ -414,6 +418,72 @@ Whole CI over 140 CPU-minutes
    The next whole CI run, held to two cores, took 120.7 CPU-minutes, and a second one of
    the same code 178.4, as the machine ran slower (below); their figures, equal to the last
    digit, are those of the README.
+
+Counts at 4 uA, fingers of the drawn OTA, and the charge floor
+   Forty counts again. The specification's measurement takes the mean interval over at
+   least 10 counts at 0.5 uA and 40 at 4 uA; the cut to 20 at 4 uA (note above) fell short
+   of it and is withdrawn. The measurement takes 40 counts at 4 uA again, convert ends at
+   42.5 us (40 counts in the 12 us after 30.5 us at 1.12 pC, the unit test of the deck's
+   own timing at 0.88, 1.0 and 1.12 pC), and powerup at 33 us (12.8 us at 4 uA).
+
+   Fingers. Each drawn finger is one transistor of the extracted netlist, and the core held
+   134 of them: the OTA's pMOS mirror alone had 84 fingers of 6 um (XM7 ng = 64). The
+   mirror's unit finger is now 24 um (XM8 one finger, XM5 four, XM7 sixteen), the input
+   pair has four fingers of 22 um each, the nMOS mirror two, the second stage four: 47
+   transistors in the extracted core, 254 in the converter instead of 341. The 22 um pair
+   fingers put P+ more than 20 um from a well tie (LU.a, four errors); each group now has a
+   tie row between its rows too, and signoff/hc_core.toml passes again (zero DRC errors,
+   LVS match, leakage 7.39 fA at fast_hot and 8.30 fA at slow_cold taken to 55 C, the same
+   as before). On the schematic, the OTA's gain-bandwidth on the real bias is 48.6 MHz at
+   its worst crossing (signoff/crossed.toml, 48.8 before), and the loop's phase margin at
+   slow_cold 117.1 to 118.2 deg (loop bench, extracted). A probe of 8 us at 4 uA alone
+   (typical) took the same Newton iterations (31,305 against 31,590) with 2,052 equations
+   instead of 2,661; the whole typical convert run gave q05 1.0058 and q4 1.0105 pC, as
+   before to four digits.
+
+   The charge floor. On the same probe, 1,826 of the 3,570 time points from 5 to 8 us were
+   steps of 10 to 100 ps, in the 10 ns after each clock edge that moves inj: the solver
+   followed every edge of the shifters, the injector's gates and the plate drivers with
+   steps near 50 ps. ngspice scales the truncation-error bound of each charge by reltol
+   times the larger of the charge and chgtol (default 1e-14 C), so the femtocoulomb
+   charges of small gates set it. Attempts on the probe (Newton iterations, time points):
+
+   - default: 31,305 and 7,866; reltol 2e-3: 27,843 and 6,162 (not kept);
+   - bridge ramps of 4 ns instead of 2: 33,077 and 7,991 (not kept);
+   - xtrtol 3 with chgtol 1e-13: 14,623 and 3,236 (not kept: xtrtol 3 stalled before);
+   - chgtol 1e-13: 17,817 and 3,766; chgtol 1e-12: 9,367 and 2,204.
+
+   Whole convert runs, side by side on the machine (several runs at once, so only the
+   ratios count), at typical: 563 CPU-s at the default, 322 at 1e-13, 190 at 1e-12. The
+   charge per count against the default:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - q05 default / 1e-13 / 1e-12 (pC)
+        - q4 default / 1e-13 / 1e-12 (pC)
+      * - typical
+        - 1.00582 / 1.00579 / 1.00579
+        - 1.01050 / 1.01048 / 1.01048
+      * - slow_cold
+        - 1.0952 / 1.09520 / 1.09519
+        - 1.1006 / 1.10059 / 1.10060
+      * - fast_hot
+        - 0.91659 / 0.916593 / 0.916547
+        - 0.92034 / 0.920334 / 0.920291
+
+   Both agree within 0.005 %, far inside each run's printed bound (0.002 to 0.06 %). The
+   power bench, whose sequencer is stdcells at transistor level, stalled at 1e-12
+   ("timestep too small" at vdda at 0.6 us), and at 1e-13 its run held fewer than the 11
+   injections that its measurement needs by 6.2 us; it keeps the default. convert, powerup,
+   reset_hold and the trim bench (which runs the convert deck's control block) take
+   chgtol 1e-13, which gave most of the gain; 1e-12 is not taken, since it stalled the
+   power bench and puts the floor at the charge of a whole count. With it, convert runs at fast_hot with 0.1 uA (136.5 us), 1 and 2.25 uA
+   before the step to 4 uA all finished: q05 0.91607, 0.91722 and 0.9186 pC, q4 0.92039,
+   0.92038 and 0.92036 pC, 333, 264 and 370 CPU-s with four to six runs beside them
+   (`signoff sim ... convert --corner fast_hot --at i_low=...`, extracted core). powerup at
+   typical gave 1.0101 pC at 9 pF and 1.0096 pC at 65 pF, 166 CPU-s a run.
 
 Reset held at 4 uA
    `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it

@@ -163,9 +163,11 @@ corners, which added L1 to L8.
        120 minutes once the extracted core, the model and the flow are added.
      - serious
      - A digital clock up to the co-simulated sequencer and a calmer boundary; no kit
-       buffers on static pins; the 4 uA part of the converter runs cut to 20 counts, since
-       the state-corrected estimate does not need more; the power bench at the default
-       reltol (design notes). .ci/run prints its own CPU time.
+       buffers on static pins; the drawn OTA with wide fingers (47 transistors in the
+       extracted core instead of 134); chgtol 1e-13 in the converter benches, which gives
+       the charge per count of the default within 0.005 % at the three corners; the power
+       bench at the default reltol (design notes). The converter runs keep the 40 counts
+       at 4 uA of the specification's measurement. .ci/run prints its own CPU time.
      - The CPU time of each bench and of a whole CI run, in the design notes: two
        clean-clone runs of the same code held to two cores took 121 and 178 CPU-minutes
        (61 and 90 minutes), as the machine ran slower in the second; both are inside 180,

@@ -3,10 +3,10 @@ hyalinecharge convert: 0.5 uA, then a step to 4 uA, sequencer co-simulated
 .include ../cells/hc_cfc.spice
 
 .param code=16
-.param i_low=0.5u i_high=4u t_step=29.5u t_stop=37u
-* 0.5 uA holds ten counts after the 24-clock reset at cap wcs. 4 uA costs about 28 CPU-s a
-* microsecond against 3 at 0.5 uA, so its window (1 us after the step to t_stop) is kept to
-* the 20 counts that the measurement takes at 1.12 pC, the row's top: 23 at that charge.
+.param i_low=0.5u i_high=4u t_step=29.5u t_stop=42.5u
+* 0.5 uA holds ten counts after the 24-clock reset at cap wcs, and the 4 uA window (1 us
+* after the step to t_stop) the 40 that the measurement takes up to 1.12 pC, the top of
+* count_every_corner.
 .param csrc=65p
 .param t_release=1u
 .csparam t_stop={t_stop}
@@ -100,7 +100,14 @@ set xtrtol=2
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
-option method=gear
+* chgtol 1e-13 (default 1e-14) is the floor under the charge that the truncation-error
+* test scales by reltol. At the default the femtocoulomb charges of the logic, shifter and
+* injector nodes held the step near 50 ps through every edge of an injection; at 1e-13 a
+* convert run takes 43 % less CPU and gives the same charge per count within 0.005 % at
+* the three corners (design notes). The power bench keeps the default: with the flops of
+* its sequencer at transistor level, 1e-12 stalled it, and at 1e-13 its run held fewer
+* than the 11 injections that its measurement needs.
+option method=gear chgtol=1e-13
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
 tran 1n $&t_stop 0 5n uic
 wrdata convert.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
