@@ -485,15 +485,69 @@ Counts at 4 uA, fingers of the drawn OTA, and the charge floor
    (`signoff sim ... convert --corner fast_hot --at i_low=...`, extracted core). powerup at
    typical gave 1.0101 pC at 9 pF and 1.0096 pC at 65 pF, 166 CPU-s a run.
 
+   All three together, side by side with the deck before them (typical, with one other run
+   beside both): 374.8 CPU-s for the 42.5 us run against 588.6 CPU-s for the 37 us run
+   with 20 counts at 4 uA, the old fingers and the default chgtol. Alone, with one other
+   run beside it, the typical convert run of this version took 301.8 CPU-s (`signoff sim
+   ... convert --corner typical`, which includes the extraction).
+
+   The first whole CI run with these changes (a clean clone on all eight cores, 95.8
+   CPU-minutes, 21.7 minutes) lost two runs to "timestep too small": mismatch sample 8 at
+   typical at the initial time point, and the trim bench's run of code 16 at slow_cold
+   (27 C, 2.25 uA) at 14.06 us. The stalls were of two kinds, each with its own fix.
+
+   - The initial time point. The decks started from power-on with the supplies and
+     references charged by .ic and every node inside the converter at 0 V, so the first
+     step had to find the whole converter switched on at once. Sample 8 failed there at
+     either chgtol, and finished with the core drawn before (each extracted finger draws
+     its own mismatch, so the draw changed with the fingers). Larger gmin (1e-11), itl4
+     50 and a 1 ns step cap did not help; the first step did, but as a lottery: of tstep
+     0.05, 0.1, 0.2, 0.5 and 1 ns (ngspice starts at a tenth of it), slow_cold failed at
+     0.05 and 0.1 ns and sample 8 at all but 0.1 and 0.2 ns, and with chgtol 5e-14 the
+     slow_cold trim run failed at 1.9 ps. With both supplies rising from 0 V in 100 ns
+     (t_on), and the references and Cs charged by .ic as before, both runs passed their
+     first 3 us at all five steps, with sum, out and iin at 1.5 V from 0.5 us on, before
+     reset is released. convert and reset_hold (and so the trim bench) start that way;
+     powerup keeps its own 10 us vdda ramp. A first version also ramped the references
+     from 0 V: with their 50 ohm and 100 nF, vcm then rose with a 5 us time constant, and
+     in a whole sign-off run every trim run ended with each count at the two-clock ceiling;
+     it was not kept.
+   - Stalls 2 to 3 ns after a sequencer output moved. A whole sign-off run with tstep
+     0.1 ns (build/s11, outside CI) lost three more: convert at slow_cold at the first
+     time point (above), the trim bench's final run at fast_hot at 40.158 us and its run
+     of code 7 at slow_cold at 15.759 us; each time 7 to 8 ns after a clock edge, so 2 to
+     3 ns after the sequencer's outputs moved, where the bridge ramps end and the kit
+     buffers and up-shifters switch. The slow_cold trim run stalled there again when
+     repeated (deterministic), and finished with the steps capped at 4 ns (127 CPU-s) or
+     2 ns (149 CPU-s). The cap had been 5 ns, equal to the sequencer's delay, which the
+     solver seldom reached near an edge at the default chgtol and often reaches at 1e-13.
+   - A stall at the comparator's flip. With the 4 ns cap and the supply ramp, a whole
+     sign-off run (build/s11, outside CI) finished every run, but the convert run at
+     fast_hot with 2.25 uA before the step stalled at 15.462 us. Every node saved up to
+     15.4623 us showed steps of 4 ns up to the last, of 3.87 ns, which ran into the
+     comparator's flip as out reached 2.0175 V (its inner stages moving at 0.3 to 0.4
+     V/ns): the stall that xtrtol 3 met in the mismatch samples before. Repeated from that
+     run's deck up to 15.6 us: itl4 30 stalled at the same point; chgtol 5e-14, rshunt
+     1e15 and a 2 ns cap each went past it. The converter decks cap steps at 2 ns, which
+     keeps every step into an edge or a flip at half the 4 ns that failed, at about 20 %
+     more CPU than 4 ns (149 against 127 CPU-s on the slow_cold trim run above, side by
+     side).
+
+   The whole sign-off run that followed, and the whole CI run after it, are the test of
+   both fixes (below).
+
 Reset held at 4 uA
    `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it
-   (tb/reset_hold.sp, typical, extracted core, the deck of this version, 7.3 CPU-minutes).
+   (tb/reset_hold.sp, typical, extracted core, the deck of this version with the OTA's wide
+   fingers and chgtol 1e-13: 6.7 CPU-minutes with one other run beside it; 7.3 CPU-minutes
+   and the same figures with the deck and core before).
    Sp held iin at 1.4915 V through the reset, 8.5 mV below vcm, so nothing went to the
    substrate. Counted from the moment integrate began, with the state taken as reset should
    leave it, 51 counts gave 1.0096 pC each (bound 0.33 %), against 1.0105 pC at 4 uA in
    the convert run at typical; the first count came 4 clocks after integrate began and out
-   peaked at 2.48 V. The power-up case with Cs at 0 V gave 1.0098 pC at 9 pF and 1.0093 pC
-   at 65 pF (`signoff sim ... powerup --corner typical`, extracted core, this version).
+   peaked at 2.48 V. The power-up case with Cs at 0 V gave 1.0101 pC at 9 pF and 1.0096 pC
+   at 65 pF over 45 and 46 counts (`signoff sim ... powerup --corner typical`, extracted
+   core, this version).
 
 CPU time of the benches
 -----------------------

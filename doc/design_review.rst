@@ -155,7 +155,9 @@ corners, which added L1 to L8.
        and the trim bench needed a second attempt in 3 of 4 fast_hot runs.
      - serious
      - See the design notes (digital-to-analog boundary). The trim bench has no second
-       attempt.
+       attempt. With chgtol 1e-13 (L7) the steps reach their cap far more often, so the cap
+       is 4 ns, below the sequencer's 5 ns delay, and both supplies rise from 0 V in 100 ns
+       at the start of a run, which made its first time point robust (design notes).
      - Convert runs at fast_hot at other currents (design notes); the trim bench at every
        corner.
    * - L7

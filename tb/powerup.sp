@@ -96,14 +96,10 @@ set xtrtol=2
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
-* chgtol 1e-13 (default 1e-14) is the floor under the charge that the truncation-error
-* test scales by reltol. At the default the femtocoulomb charges of the logic, shifter and
-* injector nodes held the step near 50 ps through every edge of an injection; at 1e-13 a
-* convert run takes 43 % less CPU and gives the same charge per count within 0.005 % at
-* the three corners (design notes). The power bench keeps the default: with the flops of
-* its sequencer at transistor level, 1e-12 stalled it, and at 1e-13 its run held fewer
-* than the 11 injections that its measurement needs.
-option method=gear chgtol=1e-13
+* The default chgtol (1e-14). At 1e-13 a convert run took 43 % less CPU with the same
+* charge per count, but runs stalled ("timestep too small") at edges and at the
+* comparator's flip, with any step cap from 5 to 2 ns (design notes).
+option method=gear
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
 tran 1n $&t_stop 0 5n uic
 wrdata powerup.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
