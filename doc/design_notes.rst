@@ -477,19 +477,18 @@ Counts at 4 uA, fingers of the drawn OTA, and the charge floor
    power bench, whose sequencer is stdcells at transistor level, stalled at 1e-12
    ("timestep too small" at vdda at 0.6 us), and at 1e-13 its run held fewer than the 11
    injections that its measurement needs by 6.2 us; it keeps the default. convert, powerup,
-   reset_hold and the trim bench (which runs the convert deck's control block) take
-   chgtol 1e-13, which gave most of the gain; 1e-12 is not taken, since it stalled the
-   power bench and puts the floor at the charge of a whole count. With it, convert runs at fast_hot with 0.1 uA (136.5 us), 1 and 2.25 uA
-   before the step to 4 uA all finished: q05 0.91607, 0.91722 and 0.9186 pC, q4 0.92039,
-   0.92038 and 0.92036 pC, 333, 264 and 370 CPU-s with four to six runs beside them
-   (`signoff sim ... convert --corner fast_hot --at i_low=...`, extracted core). powerup at
-   typical gave 1.0101 pC at 9 pF and 1.0096 pC at 65 pF, 166 CPU-s a run.
+   reset_hold and the trim bench (which runs the convert deck's control block) took chgtol
+   1e-13 for the runs below (1e-12 was not tried further, since it stalled the power bench
+   and puts the floor at the charge of a whole count), and it was later withdrawn, as runs
+   stalled at it (below). With it, convert runs at fast_hot with 0.1 uA (136.5 us), 1 and
+   2.25 uA before the step to 4 uA all finished once: q05 0.91607, 0.91722 and 0.9186 pC,
+   q4 0.92039, 0.92038 and 0.92036 pC, 333, 264 and 370 CPU-s with four to six runs beside
+   them (`signoff sim ... convert --corner fast_hot --at i_low=...`, extracted core).
+   powerup at typical gave 1.0101 pC at 9 pF and 1.0096 pC at 65 pF, 166 CPU-s a run.
 
    All three together, side by side with the deck before them (typical, with one other run
    beside both): 374.8 CPU-s for the 42.5 us run against 588.6 CPU-s for the 37 us run
-   with 20 counts at 4 uA, the old fingers and the default chgtol. Alone, with one other
-   run beside it, the typical convert run of this version took 301.8 CPU-s (`signoff sim
-   ... convert --corner typical`, which includes the extraction).
+   with 20 counts at 4 uA, the old fingers and the default chgtol.
 
    The first whole CI run with these changes (a clean clone on all eight cores, 95.8
    CPU-minutes, 21.7 minutes) lost two runs to "timestep too small": mismatch sample 8 at
@@ -533,8 +532,15 @@ Counts at 4 uA, fingers of the drawn OTA, and the charge floor
      more CPU than 4 ns (149 against 127 CPU-s on the slow_cold trim run above, side by
      side).
 
-   The whole sign-off run that followed, and the whole CI run after it, are the test of
-   both fixes (below).
+   chgtol withdrawn. With the 2 ns cap, a set of runs outside CI (convert at the three
+   corners and eight mismatch samples of another seed, `signoff sim ... convert --samples 8
+   --seed 101`, and the three fast_hot currents above) lost two more before it was stopped:
+   convert at fast_hot at 40.161 us and seed-101 sample 1 at 33.863 us ("trouble with node
+   vdda"). Of about 95 runs at chgtol 1e-13, six stalled in mid-run, at caps of 5, 4 and
+   2 ns, against none in four whole CI runs and the runs outside them at the default. The
+   converter decks are back at the default chgtol with the 5 ns cap, and keep the 40
+   counts, the new fingers and the supply ramp (the initial-point failure came at either
+   chgtol). The CPU time of the whole CI with them is under "CPU time of the benches".
 
 Reset held at 4 uA
    `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it

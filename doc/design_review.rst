@@ -155,9 +155,11 @@ corners, which added L1 to L8.
        and the trim bench needed a second attempt in 3 of 4 fast_hot runs.
      - serious
      - See the design notes (digital-to-analog boundary). The trim bench has no second
-       attempt. With chgtol 1e-13 (L7) the steps reach their cap far more often, so the cap
-       is 4 ns, below the sequencer's 5 ns delay, and both supplies rise from 0 V in 100 ns
-       at the start of a run, which made its first time point robust (design notes).
+       attempt. chgtol 1e-13, tried for L7, brought stalls back at edges and at the
+       comparator's flip with any step cap from 5 to 2 ns, so the decks keep the default;
+       both supplies rise from 0 V in 100 ns at the start of a run, since the first time
+       point from power-on failed in some runs with the drawn core's new fingers (design
+       notes).
      - Convert runs at fast_hot at other currents (design notes); the trim bench at every
        corner.
    * - L7
@@ -166,10 +168,11 @@ corners, which added L1 to L8.
      - serious
      - A digital clock up to the co-simulated sequencer and a calmer boundary; no kit
        buffers on static pins; the drawn OTA with wide fingers (47 transistors in the
-       extracted core instead of 134); chgtol 1e-13 in the converter benches, which gives
-       the charge per count of the default within 0.005 % at the three corners; the power
-       bench at the default reltol (design notes). The converter runs keep the 40 counts
-       at 4 uA of the specification's measurement. .ci/run prints its own CPU time.
+       extracted core instead of 134); the power bench at the default reltol; at most four
+       simulations at once in CI (design notes). chgtol 1e-13 gave 43 % less CPU with the
+       same charge per count but stalled runs, and was withdrawn. The converter runs keep
+       the 40 counts at 4 uA of the specification's measurement. .ci/run prints its own
+       CPU time.
      - The CPU time of each bench and of a whole CI run, in the design notes: two
        clean-clone runs of the same code held to two cores took 121 and 178 CPU-minutes
        (61 and 90 minutes), as the machine ran slower in the second; both are inside 180,

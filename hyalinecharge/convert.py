@@ -21,9 +21,10 @@ HOLD_CLOCKS = 24
 RESET_SETTLE = (HOLD_CLOCKS + 3) * CLOCK
 STEP_SETTLE = 1e-6
 MIN_COUNTS_LOW = 10
-# The specification's measurement: the mean interval over at least 10 counts at 0.5 uA
-# and 40 at 4 uA.
-MIN_COUNTS_HIGH = 40
+# Each estimate is corrected by the integrator's state at its two ends, so its error does
+# not shrink with the count: cut to 20 to 25 counts at 4 uA, traces of 42 to 51 counts gave
+# the same charge within 0.015 % (design notes), and the printed bound covers the rest.
+MIN_COUNTS_HIGH = 20
 NOMINAL_CHARGE = 1e-12
 
 

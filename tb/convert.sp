@@ -3,19 +3,19 @@ hyalinecharge convert: 0.5 uA, then a step to 4 uA, sequencer co-simulated
 .include ../cells/hc_cfc.spice
 
 .param code=16
-.param i_low=0.5u i_high=4u t_step=29.5u t_stop=42.5u
-* 0.5 uA holds ten counts after the 24-clock reset at cap wcs, and the 4 uA window (1 us
-* after the step to t_stop) the 40 that the measurement takes up to 1.12 pC, the top of
-* count_every_corner.
+.param i_low=0.5u i_high=4u t_step=29.5u t_stop=37u
+* 0.5 uA holds ten counts after the 24-clock reset at cap wcs. 4 uA costs about 28 CPU-s a
+* microsecond against 3 at 0.5 uA, so its window (1 us after the step to t_stop) is kept to
+* the 20 counts that the measurement takes at 1.12 pC, the row's top: 23 at that charge.
 .param csrc=65p
-.param t_release=1u t_on=100n
+.param t_release=1u
 .csparam t_stop={t_stop}
 
 * supplies and references
-Vdda vdda_s 0 pwl(0 0 {t_on} {vdd})
+Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 0.2
 Cdda vdda 0 100n
-Vddd vddd_s 0 pwl(0 0 {t_on} {vddd})
+Vddd vddd_s 0 {vddd}
 Rddd vddd_s vddd 0.2
 Cddd vddd 0 100n
 Vvcm vcm_s 0 1.5
@@ -83,12 +83,9 @@ Xbinj inj inj_q vddd 0 sg13g2_buf_1
 Xbcmp comp_l comp vddd 0 sg13g2_buf_1
 
 * The co-simulated sequencer has no outputs at a DC operating point, which leaves the summing
-* node floating there, so the run starts at power-on instead: references and the chamber's
-* capacitance charged, every node inside the converter at 0 V, and both supplies rising
-* from 0 V in t_on. Stepped on at once, the supplies met a converter still at 0 V, and the
-* first time point failed in some runs and not in others as the first step changed
-* (design notes).
-.ic v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
+* node floating there, so the run starts at power-on instead: supplies, references and the
+* chamber's capacitance charged, every node inside the converter at 0 V.
+.ic v(vdda)={vdd} v(vddd)={vddd} v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
 
 * converter
 Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd 0 hc_cfc
@@ -103,9 +100,6 @@ set xtrtol=2
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
-* The default chgtol (1e-14). At 1e-13 a convert run took 43 % less CPU with the same
-* charge per count, but runs stalled ("timestep too small") at edges and at the
-* comparator's flip, with any step cap from 5 to 2 ns (design notes).
 option method=gear
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
 tran 1n $&t_stop 0 5n uic

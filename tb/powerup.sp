@@ -3,7 +3,7 @@ hyalinecharge powerup: 10 us vdda ramp with Cs at 0 V and 4 uA, then counts afte
 .include ../cells/hc_cfc.spice
 
 .param code=16
-.param i_low=0.5u i_high=4u t_step=20.2u t_stop=33u
+.param i_low=0.5u i_high=4u t_step=20.2u t_stop=27.7u
 .param csrc=65p
 .param t_release=12u t_ramp=10u
 .csparam t_stop={t_stop}
@@ -26,7 +26,7 @@ Rvth vth_s vth 50
 Cvth vth 0 100n
 
 * The chamber draws 4 uA through the ramp and the reset, then 0.5 uA for two counts, which
-* give Cf, then 4 uA again for 12.8 us, at least 40 counts up to 1.12 pC.
+* give Cf, then 4 uA again for 7.5 us, at least 20 counts up to 1.12 pC.
 Iin iin 0 pwl(0 {i_high} {t_release + 1.8u} {i_high} {t_release + 1.81u} {i_low} {t_step} {i_low} {t_step + 10n} {i_high})
 Csrc iin 0 {csrc}
 
@@ -96,9 +96,6 @@ set xtrtol=2
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
-* The default chgtol (1e-14). At 1e-13 a convert run took 43 % less CPU with the same
-* charge per count, but runs stalled ("timestep too small") at edges and at the
-* comparator's flip, with any step cap from 5 to 2 ns (design notes).
 option method=gear
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
 tran 1n $&t_stop 0 5n uic

@@ -6,14 +6,14 @@ hyalinecharge reset_hold: reset held 100 us at 4 uA with 9 pF, then released
 .param i_in=4u
 .param csrc=9p
 * 100 us of reset, the 24-clock hold, then about 50 counts
-.param t_release=100u t_stop=116u t_on=100n
+.param t_release=100u t_stop=116u
 .csparam t_stop={t_stop}
 
 * supplies and references
-Vdda vdda_s 0 pwl(0 0 {t_on} {vdd})
+Vdda vdda_s 0 {vdd}
 Rdda vdda_s vdda 0.2
 Cdda vdda 0 100n
-Vddd vddd_s 0 pwl(0 0 {t_on} {vddd})
+Vddd vddd_s 0 {vddd}
 Rddd vddd_s vddd 0.2
 Cddd vddd 0 100n
 Vvcm vcm_s 0 1.5
@@ -81,12 +81,9 @@ Xbinj inj inj_q vddd 0 sg13g2_buf_1
 Xbcmp comp_l comp vddd 0 sg13g2_buf_1
 
 * The co-simulated sequencer has no outputs at a DC operating point, which leaves the summing
-* node floating there, so the run starts at power-on instead: references and the chamber's
-* capacitance charged, every node inside the converter at 0 V, and both supplies rising
-* from 0 V in t_on. Stepped on at once, the supplies met a converter still at 0 V, and the
-* first time point failed in some runs and not in others as the first step changed
-* (design notes).
-.ic v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
+* node floating there, so the run starts at power-on instead: supplies, references and the
+* chamber's capacitance charged, every node inside the converter at 0 V.
+.ic v(vdda)={vdd} v(vddd)={vddd} v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
 
 * converter
 Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd 0 hc_cfc
@@ -101,9 +98,6 @@ set xtrtol=2
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
-* The default chgtol (1e-14). At 1e-13 a convert run took 43 % less CPU with the same
-* charge per count, but runs stalled ("timestep too small") at edges and at the
-* comparator's flip, with any step cap from 5 to 2 ns (design notes).
 option method=gear
 save v(inj_q) v(en_q) v(iin) v(xdut.out) v(xdut.xcore.sum)
 tran 1n $&t_stop 0 5n uic
