@@ -370,13 +370,13 @@ Too few counts at 4 uA at slow_cold
    Cref is 10 % larger at cap wcs, so 4 uA gives only 3.65 counts a microsecond, and the
    first convert run at slow_cold had 37 counts where the measurement needs 40, and 9
    counts at 0.5 uA where it needs 10. The 0.5 uA part then ended at 27.8 us and the 4 uA
-   part was 13 us long, enough for 1.12 pC a count (later 7.5 us, and 13 us again, below).
+   part was 13 us long, enough for 1.12 pC a count (later 7.5 us, below).
 
 Counts after the longer reset hold
    The 24-clock hold starts integrate 0.8 us later, which left exactly 10 counts at 0.5 uA
    at typical (extracted core), the least that the measurement takes, and would have left 9
    at slow_cold. The 0.5 uA part now ends at 29.5 us (and the run then ended at 42.5 us,
-   later 37 us, and 42.5 us again, below). The trim runs
+   later 37 us, below). The trim runs
    step at 8.8 us, so that two counts at 0.5 uA still give Cf at cap wcs, and the power run
    is 6.2 us long, so that its eleventh injection lies inside it.
 
@@ -405,8 +405,8 @@ Whole CI over 140 CPU-minutes
      measurement now takes 20 counts at 4 uA, and the run ends at 37 us, 7.5 us after the
      step, which holds 23 counts at 1.12 pC, the top of count_every_corner (a unit test
      checks the deck's own timing at 0.88, 1.0 and 1.12 pC). The powerup run's last 4 uA
-     part is cut the same way, to 7.5 us. Kept then; withdrawn later, since the
-     specification's measurement takes 40 counts at 4 uA (below).
+     part is cut the same way, to 7.5 us. Kept; but the specification's measurement
+     takes 40 counts at 4 uA (next note, and signoff/pending).
    - Both together: a typical convert run took 365 against 548 CPU-s side by side (four
      runs at once), and 316 CPU-s with one other run beside it, with q05 1.00586 and q4
      1.01053 pC against 1.00587 and 1.01054 pC. That is still over the plan's 3 minutes
@@ -419,12 +419,17 @@ Whole CI over 140 CPU-minutes
    the same code 178.4, as the machine ran slower (below); their figures, equal to the last
    digit, are those of the README.
 
-Counts at 4 uA, fingers of the drawn OTA, and the charge floor
-   Forty counts again. The specification's measurement takes the mean interval over at
-   least 10 counts at 0.5 uA and 40 at 4 uA; the cut to 20 at 4 uA (note above) fell short
-   of it and is withdrawn. The measurement takes 40 counts at 4 uA again, convert ends at
-   42.5 us (40 counts in the 12 us after 30.5 us at 1.12 pC, the unit test of the deck's
-   own timing at 0.88, 1.0 and 1.12 pC), and powerup at 33 us (12.8 us at 4 uA).
+Counts at 4 uA, fingers of the drawn OTA, and the charge floor (tried, not kept)
+   None of the changes below is in this version; each is kept here with its runs. The
+   decks, the measurement and the drawn core are those of the three green CI runs before
+   (the outcome is at the end of this note).
+
+   Forty counts. The specification's measurement takes the mean interval over at least 10
+   counts at 0.5 uA and 40 at 4 uA; the cut to 20 at 4 uA (note above) falls short of it.
+   The measurement was set to 40 counts at 4 uA again, with convert ending at 42.5 us (40
+   counts in the 12 us after 30.5 us at 1.12 pC; the unit test of the deck's own timing at
+   0.88, 1.0 and 1.12 pC passed) and powerup at 33 us (12.8 us at 4 uA). It stays on
+   signoff/pending (measurement_counts_4u).
 
    Fingers. Each drawn finger is one transistor of the extracted netlist, and the core held
    134 of them: the OTA's pMOS mirror alone had 84 fingers of 6 um (XM7 ng = 64). The
@@ -538,47 +543,50 @@ Counts at 4 uA, fingers of the drawn OTA, and the charge floor
    convert at fast_hot at 40.161 us and seed-101 sample 1 at 33.863 us ("trouble with node
    vdda"). Of about 95 runs at chgtol 1e-13, six stalled in mid-run, at caps of 5, 4 and
    2 ns, against none in four whole CI runs and the runs outside them at the default. The
-   converter decks are back at the default chgtol with the 5 ns cap, and keep the 40
+   converter decks went back to the default chgtol with the 5 ns cap, keeping the 40
    counts, the new fingers and the supply ramp (the initial-point failure came at either
-   chgtol). The CPU time of the whole CI with them is under "CPU time of the benches".
+   chgtol).
+
+   Outcome. The whole CI run of that version (commit ab76184, a clean clone, at most four
+   simulations at once) lost mismatch sample 6 at 35.716 us ("timestep too small",
+   "trouble with node vdda") at the default chgtol and the 5 ns cap; every other convert
+   and trim run had finished when the run was stopped, with power and powerup still
+   running (trim at 27 C picked codes 15, 7 and 25 as before). With
+   the old fingers, the same sample finished in each of the three green runs before; each
+   extracted finger draws its own mismatch, so the draw changed with the fingers. No fix
+   was made, nor a whole run to test one, so this version goes back to the decks,
+   the measurement (20 counts at 4 uA) and the drawn core of those green runs, whose
+   ngspice runs repeat exactly, and keeps only the limit of four simulations at once in
+   .ci/run. Left for later, in this order: the wide fingers (20 % fewer device
+   evaluations) with the stall of sample 6 found and mended; 40 counts at 4 uA; a supply
+   ramp at the start if the first time point fails again.
 
 Reset held at 4 uA
    `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it
-   (tb/reset_hold.sp, typical, extracted core, the deck of this version with the OTA's wide
-   fingers and chgtol 1e-13: 6.7 CPU-minutes with one other run beside it; 7.3 CPU-minutes
-   and the same figures with the deck and core before).
+   (tb/reset_hold.sp, typical, extracted core, the deck of this version, 7.3 CPU-minutes).
    Sp held iin at 1.4915 V through the reset, 8.5 mV below vcm, so nothing went to the
    substrate. Counted from the moment integrate began, with the state taken as reset should
    leave it, 51 counts gave 1.0096 pC each (bound 0.33 %), against 1.0105 pC at 4 uA in
    the convert run at typical; the first count came 4 clocks after integrate began and out
-   peaked at 2.48 V. The power-up case with Cs at 0 V gave 1.0101 pC at 9 pF and 1.0096 pC
-   at 65 pF over 45 and 46 counts (`signoff sim ... powerup --corner typical`, extracted
-   core, this version).
+   peaked at 2.48 V. The power-up case with Cs at 0 V gave 1.0098 pC at 9 pF and 1.0093 pC
+   at 65 pF (`signoff sim ... powerup --corner typical`, extracted core, this version).
 
 CPU time of the benches
 -----------------------
 
-The last whole CI run of this version (.ci/run in a fresh clone with an empty HOME, held to
-two cores of the development machine with taskset, as on a 2-core CI machine) took 120.7
-CPU-minutes (user 119.9 plus system 0.7, from the shell's `times`) and 61.5 minutes.
-signoff ran two jobs at a time there, each ngspice run on a core of its own, so the time of
-each run below is its wall time in that run, which equals its CPU time. The run before the
-changes of the note "Whole CI over 140 CPU-minutes", held to four cores, took 169
-CPU-minutes and 52 minutes; runs cost more CPU when more of them share this machine, so the
-two totals differ by more than the changes alone.
-
-A second whole run of the same code (only the README differed), in another fresh clone held
-to the same two cores an hour later with nothing else running, took 178.4 CPU-minutes (user
-177.4 plus system 1.1) and 90.4 minutes, with every figure equal to the last digit. Every
-run in it took 1.3 to 1.8 times as long: power 17.5 against 9.9 minutes with the same deck,
-convert 5.8 to 9.7 against 4.4 to 6.4, trim 13.7 to 22.8 against 10.9 to 15.7. The CPU time
-of the same work on this machine thus moves by up to 1.5 times from one hour to the next,
-and the 140 CPU-minutes aimed at were met in one of the two runs only; both are inside the
-180 of CI. A third run (commit a970cd0, a comment changed since), as CI runs it with no
-taskset, so on all eight cores with eight jobs at once, was green in 30.9 minutes and took
-180.4 CPU-minutes (user 179.1 plus system 1.2): just over the 180 of CI, since runs cost
-more CPU when more of them share this machine. ci_cpu_time stays on signoff/pending. The
-table gives the first run.
+The last whole CI run of this version (commit b7b5540, .ci/run in a fresh clone with an
+empty HOME and ../shared beside it, exactly as CI runs it) was green (crossed SIGNOFF PASS,
+hc_core SIGNOFF PASS, hyalinecharge SIGNOFF OPEN with only the model, logic and flow rows
+open) and took 134.0 CPU-minutes (user 133.2 plus system 0.9, from the shell's `times`) and
+38.0 minutes on the eight cores of the development machine. .ci/run now lets signoff run at
+most four simulations at once. The decks were those of the three runs before, and every
+figure was the same to the last digit; those runs took 120.7 and 178.4 CPU-minutes held to
+two cores with taskset (the machine ran every bench 1.3 to 1.8 times slower in the second),
+and 180.4 CPU-minutes with eight simulations at once on all eight cores, over the 180 of
+CI. The same work thus cost 134.0 CPU-minutes four at a time against 180.4 eight at a time.
+The 140 CPU-minutes aimed at were met in two of these four runs, by 6 CPU-minutes in the
+last, so ci_cpu_time stays on signoff/pending. The table gives the last run; each run's
+time is its wall time there, with four runs sharing the machine, which equals its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -590,19 +598,19 @@ table gives the first run.
    * - convert, each corner and mismatch sample
      - 37 us, 0.5 uA then 4 uA
      - 11
-     - 4.4 to 6.4 min (58 min in all)
+     - 4.6 to 8.2 min (68.5 min in all)
    * - trim, each corner
      - two or three runs of 16.6 us at 27 C, then the convert run at the corner
      - 3
-     - 10.9 to 15.7 min (41 min in all)
+     - 9.6 to 14.9 min (36.9 min in all)
    * - powerup
      - 27.7 us, 10 us ramp, then 4 uA, 0.5 uA and 4 uA, at 9 and 65 pF
      - 2
-     - 3.7 and 4.1 min
+     - 5.3 and 6.8 min
    * - power
      - 6.2 us at 4 uA, sequencer at transistor level (about 1500 devices)
      - 1
-     - 9.9 min
+     - 12.5 min
    * - loop, startup, leak (and the start-up fault)
      - AC, 40 us of bias start-up, DC
      - 17
@@ -616,7 +624,7 @@ table gives the first run.
      - 1
      - under 1 minute in all
 
-The convert transient still misses the plan's 3 minute target (4.4 to 6.4 minutes a run in
+The convert transient still misses the plan's 3 minute target (4.6 to 8.2 minutes a run in
 the last CI run, 5.3 minutes at typical with one other run beside it). Each PSP evaluation
 costs about 10 us here, so the converter's 250 transistors cost about 4 ms an iteration, and
 an injection costs far more than the ramps between them: the 4 uA part takes about 28 CPU-s

@@ -156,9 +156,7 @@ corners, which added L1 to L8.
      - serious
      - See the design notes (digital-to-analog boundary). The trim bench has no second
        attempt. chgtol 1e-13, tried for L7, brought stalls back at edges and at the
-       comparator's flip with any step cap from 5 to 2 ns, so the decks keep the default;
-       both supplies rise from 0 V in 100 ns at the start of a run, since the first time
-       point from power-on failed in some runs with the drawn core's new fingers (design
+       comparator's flip with any step cap from 5 to 2 ns, and was not kept (design
        notes).
      - Convert runs at fast_hot at other currents (design notes); the trim bench at every
        corner.
@@ -167,16 +165,18 @@ corners, which added L1 to L8.
        120 minutes once the extracted core, the model and the flow are added.
      - serious
      - A digital clock up to the co-simulated sequencer and a calmer boundary; no kit
-       buffers on static pins; the drawn OTA with wide fingers (47 transistors in the
-       extracted core instead of 134); the power bench at the default reltol; at most four
-       simulations at once in CI (design notes). chgtol 1e-13 gave 43 % less CPU with the
-       same charge per count but stalled runs, and was withdrawn. The converter runs keep
-       the 40 counts at 4 uA of the specification's measurement. .ci/run prints its own
-       CPU time.
-     - The CPU time of each bench and of a whole CI run, in the design notes: two
-       clean-clone runs of the same code held to two cores took 121 and 178 CPU-minutes
-       (61 and 90 minutes), as the machine ran slower in the second; both are inside 180,
-       and 140 was met in one only, so it stays on signoff/pending.
+       buffers on static pins; the 4 uA part of the converter runs cut to 20 counts, since
+       the state-corrected estimate does not need more (the specification's measurement
+       says 40, listed on signoff/pending); the power bench at the default reltol; at most
+       four simulations at once in CI (design notes). Tried and not kept: chgtol 1e-13 (43 %
+       less CPU, but runs stalled) and the OTA drawn with wide fingers (47 transistors in
+       the extracted core instead of 134; a mismatch sample stalled). .ci/run prints its
+       own CPU time.
+     - The CPU time of each bench and of a whole CI run, in the design notes: the last
+       clean-clone run as CI runs it (four simulations at once) took 134.0 CPU-minutes and
+       38 minutes; the same decks took 121 and 178 CPU-minutes held to two cores, as the
+       machine ran slower in the second, and 180 with eight at once. 140 was met in two
+       runs of four, so it stays on signoff/pending.
    * - L8
      - The 4 uA window ended at the trace's last point, so its truncation check could not
        fire, and a low current above about 0.9 uA gave no figure for want of a quiet

@@ -30,13 +30,15 @@ While the comparator stays high it injects on every second clock, so full scale 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` of this version in a fresh clone, held to two
-cores of the development machine (120.7 CPU-minutes, 61.5 minutes; a second run of the same
-code took 178.4 CPU-minutes and 90.4 minutes, as the machine ran slower, with the same
-figures). The summing-node core (the OTA, its switches, Cf and the reference array) is drawn
-and extracted, and every converter bench simulates that extracted netlist; the other blocks
-are transistor-level schematics with estimated wire loads, and the sequencer is co-simulated
-in Icarus (the power row runs its synthesised netlist at transistor level). signoff/pending
+Every figure below is from one whole `.ci/run` of this version in a fresh clone with an
+empty HOME, as CI runs it, with at most four simulations at once (134.0 CPU-minutes, 38.0
+minutes on the eight cores of the development machine); the same decks gave the same
+figures to the last digit in the three whole runs before. The summing-node core (the OTA,
+its switches, Cf and the reference array) is drawn and extracted, and every converter bench
+simulates that extracted netlist; the other blocks are transistor-level schematics with
+estimated wire loads, and the sequencer is co-simulated in Icarus (the power row runs its
+synthesised netlist at transistor level). The charge per count at 4 uA is measured over 20
+counts, where the specification's measurement says 40 (on signoff/pending). signoff/pending
 lists every figure that is not met and every part that is not built.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
