@@ -355,9 +355,6 @@ Runs at other currents at fast_hot
    injections: 1.804 pF at 1 and 2.25 uA against 1.811 pF from the slope at 0.1 uA. The
    untrimmed charge is low because the unit is small at cap bcs, which the trim takes out.
    The same runs with xtrtol 1 and the earlier decks gave the same figures to four digits.
-   They were run again with the decks of the note "Counts at 4 uA, fingers of the drawn
-   OTA, and the charge floor" (40 counts at 4 uA, chgtol 1e-13) and finished again; the
-   figures are in that note.
 
 Trim bench lost the sequencer in a folder with capitals
    ngspice lowercases the strings of a model card, so the trim bench's absolute path to the
@@ -433,11 +430,11 @@ Counts at 4 uA, fingers of the drawn OTA, and the charge floor (tried, not kept)
 
    Fingers. Each drawn finger is one transistor of the extracted netlist, and the core held
    134 of them: the OTA's pMOS mirror alone had 84 fingers of 6 um (XM7 ng = 64). The
-   mirror's unit finger is now 24 um (XM8 one finger, XM5 four, XM7 sixteen), the input
+   mirror's unit finger was made 24 um (XM8 one finger, XM5 four, XM7 sixteen), the input
    pair has four fingers of 22 um each, the nMOS mirror two, the second stage four: 47
    transistors in the extracted core, 254 in the converter instead of 341. The 22 um pair
-   fingers put P+ more than 20 um from a well tie (LU.a, four errors); each group now has a
-   tie row between its rows too, and signoff/hc_core.toml passes again (zero DRC errors,
+   fingers put P+ more than 20 um from a well tie (LU.a, four errors); with a tie row
+   between the rows of each group too, signoff/hc_core.toml passed again (zero DRC errors,
    LVS match, leakage 7.39 fA at fast_hot and 8.30 fA at slow_cold taken to 55 C, the same
    as before). On the schematic, the OTA's gain-bandwidth on the real bias is 48.6 MHz at
    its worst crossing (signoff/crossed.toml, 48.8 before), and the loop's phase margin at
@@ -532,7 +529,7 @@ Counts at 4 uA, fingers of the drawn OTA, and the charge floor (tried, not kept)
      comparator's flip as out reached 2.0175 V (its inner stages moving at 0.3 to 0.4
      V/ns): the stall that xtrtol 3 met in the mismatch samples before. Repeated from that
      run's deck up to 15.6 us: itl4 30 stalled at the same point; chgtol 5e-14, rshunt
-     1e15 and a 2 ns cap each went past it. The converter decks cap steps at 2 ns, which
+     1e15 and a 2 ns cap each went past it. The decks were given a 2 ns cap, which
      keeps every step into an edge or a flip at half the 4 ns that failed, at about 20 %
      more CPU than 4 ns (149 against 127 CPU-s on the slow_cold trim run above, side by
      side).
@@ -542,7 +539,8 @@ Counts at 4 uA, fingers of the drawn OTA, and the charge floor (tried, not kept)
    --seed 101`, and the three fast_hot currents above) lost two more before it was stopped:
    convert at fast_hot at 40.161 us and seed-101 sample 1 at 33.863 us ("trouble with node
    vdda"). Of about 95 runs at chgtol 1e-13, six stalled in mid-run, at caps of 5, 4 and
-   2 ns, against none in four whole CI runs and the runs outside them at the default. The
+   2 ns, against none at the default in the three green whole CI runs with the old fingers
+   and the runs outside them. The
    converter decks went back to the default chgtol with the 5 ns cap, keeping the 40
    counts, the new fingers and the supply ramp (the initial-point failure came at either
    chgtol).
