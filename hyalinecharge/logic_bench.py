@@ -1,0 +1,96 @@
+"""Logic bench: the self-checking bench around the model, and the reset test of the logic top
+in Icarus on its RTL and its gate-level netlist."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from .logic_cases import CaseError, failed_checks
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / "hc_sequencer.sv", ROOT / "rtl" / "hc_window.sv", ROOT / "rtl" / "hc_logic.sv"]
+NETLIST = ROOT / "build" / "rtl" / "hc_logic.syn.v"
+RESET_TB = ROOT / "tests" / "cases" / "hc_logic_reset_tb.sv"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CELL_MODELS = [KIT / "libs.ref" / "sg13g2_stdcell" / "verilog" / "sg13g2_stdcell.v",
+               KIT / "libs.ref" / "sg13g2_stdcell" / "verilog" / "sg13g2_udp.v"]
+FIGURES = ("outputs", "unknown_at_start", "unknown_in_reset", "unknown_after_release")
+
+
+class BenchError(Exception):
+    pass
+
+
+def reset_test(work, name, sources):
+    """Unknown output bits in reset and after its release, for one view of the logic."""
+    for source in sources:
+        if not source.exists():
+            raise BenchError(f"no {source}" + (": run make build first" if source == NETLIST else ""))
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / f"reset_{name}.vvp"
+    compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RESET_TB),
+                               *map(str, sources)], capture_output=True, text=True)
+    (work / f"reset_{name}.compile.log").write_text(compile_.stdout + compile_.stderr)
+    if compile_.returncode != 0:
+        raise BenchError(f"iverilog failed on the {name} view, see reset_{name}.compile.log")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work)
+    (work / f"reset_{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"vvp failed on the {name} view, see reset_{name}.log")
+    figures = {}
+    for key in FIGURES:
+        found = re.findall(rf"^{key} = (\d+)$", run.stdout, re.M)
+        if len(found) != 1:
+            raise BenchError(f"reset_{name}.log: {len(found)} lines for {key}, one expected")
+        figures[key] = int(found[0])
+    # a test that starts from known outputs proves nothing about reset
+    if figures["unknown_at_start"] == 0:
+        raise BenchError(f"the {name} view starts with no unknown output")
+    return figures["unknown_in_reset"] + figures["unknown_after_release"]
+
+
+def model_bench(work):
+    """Failed checks of the self-checking Verilator bench around the model."""
+    try:
+        return failed_checks(work / "model")
+    except CaseError as error:
+        raise BenchError(f"self-checking bench: {error}") from None
+
+
+def stale(netlist, sources):
+    return any(s.stat().st_mtime > netlist.stat().st_mtime for s in sources)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        if args.out is None:
+            raise BenchError("no run folder: give --out or set SIGNOFF_DIR")
+        for tool in ("iverilog", "vvp"):
+            if not shutil.which(tool):
+                raise BenchError(f"{tool} is not on PATH")
+        work = Path(args.out).resolve()
+        if NETLIST.exists() and stale(NETLIST, RTL):
+            raise BenchError(f"{NETLIST} is older than the RTL: run make build first")
+        rtl = reset_test(work, "rtl", RTL)
+        gates = reset_test(work, "gates", [NETLIST, *CELL_MODELS])
+        failures = model_bench(work)
+    except (BenchError, OSError) as error:
+        print(f"logic bench failed: {error}")
+        return 1
+    print(f"unknown_outputs_rtl = {rtl}")
+    print(f"unknown_outputs_gates = {gates}")
+    print(f"unknown_outputs = {rtl + gates}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
