@@ -1,0 +1,218 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from hyalinecharge import model_bench, model_build
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = ROOT / "tests" / "cases" / "model_typical.params"
+CODE = 15
+
+
+@pytest.fixture(scope="session")
+def harness(tmp_path_factory):
+    """The harness of build/model when it is up to date, else one built for this session."""
+    built = model_build.OUT / model_build.EXECUTABLE
+    if not model_build.stale(built):
+        return built
+    return model_build.build(tmp_path_factory.mktemp("model"))
+
+
+def read(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line and not line.startswith("#"):
+            key, value = line.split()
+            values[key] = float(value)
+    return values
+
+
+def write(path, values):
+    path.write_text("".join(f"{key} {value!r}\n" for key, value in values.items()))
+    return path
+
+
+def run(harness, parameters, *options):
+    result = subprocess.run([str(harness), "--params", str(parameters), *options],
+                            capture_output=True, text=True)
+    return result, model_bench.figures_of(result.stdout)
+
+
+def counts(harness, parameters, current, window, code=CODE, *options):
+    result, found = run(harness, parameters, "--code", str(code), "--current", repr(current),
+                        "--window", repr(window), *options)
+    assert result.returncode == 0, result.stderr
+    return found
+
+
+def charge_per_count(values, current, code=CODE):
+    """The charge of one count by the model's own equations, in the linear range."""
+    q_code = values["q_base"] + sum(values[f"q_bit{k}"] for k in range(5) if code >> k & 1)
+    lag = (current + values["i_leak"]) / values["cf"] / (2 * math.pi * values["gbw"])
+    return q_code * (1 - values["residual"]) + values["c_array"] * lag
+
+
+def expected_counts(values, current, window, code=CODE):
+    """Counts from reset: the first once out has climbed from vcm + vos to the upper trip
+    point, then one for every further charge of a count."""
+    first = values["cf"] * (values["vtrip_hi"] - values["vcm"] - values["vos"])
+    taken = (current + values["i_leak"]) * window
+    return math.floor((taken - first) / charge_per_count(values, current, code)) + 1
+
+
+@pytest.mark.parametrize("current", [1e-9, 100e-9, 2e-6])
+def test_known_current_gives_known_count(harness, current):
+    values = read(PARAMETERS)
+    window = 0.01
+    found = counts(harness, PARAMETERS, current, window)
+    assert abs(found["n_counts_1"] - expected_counts(values, current, window)) <= 1
+    assert found["overload_1"] == 0
+
+
+def test_trim_code_sets_the_charge(harness):
+    values = read(PARAMETERS)
+    low = counts(harness, PARAMETERS, 100e-9, 0.01, code=0)["n_counts_1"]
+    high = counts(harness, PARAMETERS, 100e-9, 0.01, code=31)["n_counts_1"]
+    assert abs(low - expected_counts(values, 100e-9, 0.01, code=0)) <= 1
+    assert abs(high - expected_counts(values, 100e-9, 0.01, code=31)) <= 1
+    assert low > high * 1.3
+
+
+def test_half_the_charge_doubles_the_count(harness, tmp_path):
+    values = read(PARAMETERS)
+    halved = dict(values)
+    for key in ["q_base", "c_array"] + [f"q_bit{k}" for k in range(5)]:
+        halved[key] = 0.5 * values[key]
+    single = counts(harness, PARAMETERS, 100e-9, 0.01)["n_counts_1"]
+    double = counts(harness, write(tmp_path / "halved.params", halved), 100e-9, 0.01)
+    assert abs(double["n_counts_1"] - expected_counts(halved, 100e-9, 0.01)) <= 1
+    assert abs(double["n_counts_1"] - 2 * single) <= 3
+
+
+def test_current_into_the_node_gives_no_count(harness):
+    found = counts(harness, PARAMETERS, -100e-9, 0.01)
+    assert found["n_counts_1"] == 0
+    assert found["out_end_v"] < 1.5
+
+
+def test_leakage_sign(harness, tmp_path):
+    """Isolated, the node integrates its own leakage: charge lost from it counts."""
+    values = read(PARAMETERS)
+    losing = write(tmp_path / "losing.params", dict(values, i_leak=1e-12))
+    gaining = write(tmp_path / "gaining.params", dict(values, i_leak=-1e-12))
+    lost = counts(harness, losing, 1e-6, 5.0, CODE, "--isolate")
+    gained = counts(harness, gaining, 1e-6, 5.0, CODE, "--isolate")
+    assert lost["n_counts_1"] == pytest.approx(5 * 1e-12 / 1e-12, abs=1.5)
+    assert gained["n_counts_1"] == 0
+
+
+@pytest.mark.parametrize("current", [30e-12, 3e-9, 300e-9, 1e-6, 4.4e-6])
+def test_skipped_clocks_count_as_every_clock(harness, current):
+    window = 0.3 if current < 1e-9 else 0.005
+    skipped = counts(harness, PARAMETERS, current, window, CODE, "--windows", "2")
+    stepped = counts(harness, PARAMETERS, current, window, CODE, "--windows", "2",
+                     "--every-clock")
+    for name in ("n_counts_1", "n_counts_2", "overload_1", "overload_2", "clocks",
+                 "out_end_v", "sum_end_v"):
+        assert skipped[name] == stepped[name], name
+    assert stepped["evaluated_clocks"] == stepped["clocks"]
+    if current <= 300e-9:
+        assert skipped["evaluated_clocks"] < 0.5 * skipped["clocks"]
+
+
+def test_burst_above_full_scale(harness):
+    """10 uA for 10 us: the sequencer runs at its ceiling, overload rises, and the sag of
+    the railed node makes every count carry more than its charge."""
+    for cs, fewest, most in ((9e-12, 40, 80), (65e-12, 60, 95)):
+        found = counts(harness, PARAMETERS, 0.0, 1e-4, CODE, "--cs", repr(cs),
+                       "--step", "1e-5:1e-5", "--step", "2e-5:0")
+        assert found["overload_1"] == 1
+        assert fewest <= found["n_counts_1"] <= most
+
+
+def test_full_scale_without_overload(harness):
+    found = counts(harness, PARAMETERS, 4e-6, 1e-3, CODE, "--windows", "2")
+    assert found["overload_1"] == 0 and found["overload_2"] == 0
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: None, "cannot read"),
+    (lambda text: "", "no value for vcm"),
+    (lambda text: text.replace("cf 2.0032e-12\n", ""), "no value for cf"),
+    (lambda text: text + "gain 3\n", "unknown parameter gain"),
+    (lambda text: text.replace("cf 2.0032e-12", "cf 2p"), "not a number"),
+    (lambda text: text.replace("cf 2.0032e-12", "cf abc"), "not a number"),
+    (lambda text: text.replace("cf 2.0032e-12", "cf"), "has no value"),
+    (lambda text: text.replace("cf 2.0032e-12", "cf 2.0032e-12 2"), "more than one value"),
+    (lambda text: text.replace("cf 2.0032e-12", "cf 2.0032e-9"), "outside"),
+    (lambda text: text.replace("gbw 67750760", "gbw nan"), "not a number"),
+    (lambda text: text.replace("vtrip_lo 1.991433", "vtrip_lo 2.1"), "must lie below"),
+    (lambda text: text + "vcm 1.5\n", "given twice"),
+])
+def test_bad_parameter_file_gives_no_figure(harness, tmp_path, edit, message):
+    text = edit(PARAMETERS.read_text())
+    path = tmp_path / "model.params"
+    if text is not None:
+        path.write_text(text)
+    result, found = run(harness, path, "--code", "15", "--current", "1e-9", "--window", "1e-3")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stdout == ""
+    assert found == {}
+
+
+@pytest.mark.parametrize("options", [
+    ["--code", "32", "--current", "1e-9", "--window", "1e-3"],
+    ["--code", "15", "--current", "1n", "--window", "1e-3"],
+    ["--code", "15", "--current", "1e-9", "--window", "1.5e-8"],
+    ["--code", "15", "--window", "1e-3"],
+    ["--code", "15", "--current", "1e-9", "--window", "1e-3", "--cs", "65"],
+])
+def test_bad_option_gives_no_figure(harness, options):
+    result, found = run(harness, PARAMETERS, *options)
+    assert result.returncode != 0 and result.stdout == "" and found == {}
+
+
+def test_written_parameters_read_back(harness, tmp_path):
+    values = read(PARAMETERS)
+    path = tmp_path / "written.params"
+    model_bench.write_parameters(path, values, "written by the test")
+    assert read(path) == pytest.approx(values, rel=1e-9)
+    assert counts(harness, path, 1e-9, 0.01)["n_counts_1"] == \
+        counts(harness, PARAMETERS, 1e-9, 0.01)["n_counts_1"]
+
+
+def test_figures_are_read_strictly():
+    text = "ugf_hz              =  4.410293e+07\npm_deg = 120.467\nDoing analysis at TEMP = 27\n" \
+           "q0 = -8.4e-13 from= 6e-08 to= 4.6e-07\nc_par_ff = \n"
+    assert model_bench.figures_of(text) == {"ugf_hz": 4.410293e7, "pm_deg": 120.467,
+                                            "q0": -8.4e-13}
+
+
+def test_deck_takes_cells_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt hc_core a b\nR1 a b 1\n.ends hc_core\n")
+    header = "* typical\n.temp 27\n.param vdd=3.3\n"
+    text = model_bench.deck(model_bench.LOOP, "title", header, netlist, -15.0,
+                            {"csrc": "65p"}, ["echo extra"])
+    assert text.splitlines()[0] == "title"
+    assert ".temp -15" in text and ".temp 27" not in text
+    assert ".param csrc=65p" in text
+    assert "hc_core.spice" not in text.split(".control")[0].replace("* ../cells/hc_core.spice", "")
+    assert "echo extra\n.endc" in text
+    with pytest.raises(model_bench.BenchError):
+        model_bench.deck(model_bench.LOOP, "title", "* no temperature\n", netlist, 27.0, {}, [])
+
+
+def test_bench_without_its_run_fails_with_no_figure(tmp_path):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "hyalinecharge.model_bench"],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert model_bench.figures_of(result.stdout) == {}
+    assert "model bench failed" in result.stdout
