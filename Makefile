@@ -13,21 +13,32 @@ RTL := build/rtl
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_VENV := build/layout-venv
 CORE_GDS := build/gds/hc_core.gds
+MODEL := build/model
+FLOW_WORK := build/flow
 
-.PHONY: build sizing sim block test signoff clean layout layout-png reset-hold
+.PHONY: build sizing sim block test signoff clean layout layout-png reset-hold noise flow flow-png
 
-build: $(RTL)/hc_sequencer.vvp $(RTL)/hc_sequencer.syn.spice layout
+build: $(RTL)/hc_sequencer.vvp $(RTL)/hc_logic.syn.spice layout $(MODEL)/hc_cfc_bench
 
 $(RTL)/hc_sequencer.vvp: rtl/hc_sequencer.sv
 	mkdir -p $(RTL)
 	iverilog -g2012 -o $@ $<
 
-$(RTL)/hc_sequencer.syn.v: rtl/hc_sequencer.sv syn/hc_sequencer.tcl
-	mkdir -p $(RTL)
-	LIBERTY=$(LIBERTY) OUT=$(RTL) TMPDIR=/tmp yosys -q -l $(RTL)/synth.log -c syn/hc_sequencer.tcl
+LOGIC_RTL := rtl/hc_sequencer.sv rtl/hc_window.sv rtl/hc_logic.sv
 
-$(RTL)/hc_sequencer.syn.spice: $(RTL)/hc_sequencer.syn.v syn/spice_netlist.py
+$(RTL)/hc_logic.syn.v: $(LOGIC_RTL) syn/hc_logic.tcl
+	mkdir -p $(RTL)
+	LIBERTY=$(LIBERTY) OUT=$(RTL) TMPDIR=/tmp yosys -q -l $(RTL)/hc_logic.synth.log -c syn/hc_logic.tcl
+
+$(RTL)/hc_logic.syn.spice: $(RTL)/hc_logic.syn.v syn/spice_netlist.py
 	$(PYTHON) syn/spice_netlist.py $< $(STDCELL_SPICE) $@
+
+# real-number model around the logic's RTL: Verilator, one build job, C++ at -O2
+MODEL_SOURCES := model/hc_cfc_model.sv model/hc_cfc_bench.sv model/hc_cfc_bench.vlt \
+	model/harness.cpp $(LOGIC_RTL)
+
+$(MODEL)/hc_cfc_bench: $(MODEL_SOURCES) hyalinecharge/model_build.py
+	$(PYTHON) -m hyalinecharge.model_build $(MODEL)
 
 # hc_core layout: kit PCells through the kit's klayout module, gdstk from PyPI
 $(LAYOUT_VENV)/bin/python:
@@ -55,7 +66,7 @@ signoff: build
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf build/rtl build/sizing build/signoff build/gds
+	rm -rf build/rtl build/sizing build/signoff build/gds build/model $(FLOW_WORK) build/long
 
 # outside CI: reset held 100 us at 4 uA with 9 pF, then released
 reset-hold: build
@@ -63,3 +74,14 @@ reset-hold: build
 
 block:
 	signoff sim tb/blocks/blocks.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/blocks/$(BENCH)
+
+# outside CI: noise of one count, an estimate from .noise, for the datasheet
+noise: build
+	signoff sim $(CONFIG) noise --corner typical --samples 0 -j 1 --out build/long/noise
+
+# hc_logic through the OpenROAD flow, then the routed layout's picture from that run
+flow:
+	$(PYTHON) -m hyalinecharge.flow_bench --work $(FLOW_WORK)
+
+flow-png:
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_WORK)/results/ihp-sg13g2/hc_logic/base/6_final.gds -rd png=doc/hc_logic_layout.png

@@ -569,6 +569,83 @@ Reset held at 4 uA
    peaked at 2.48 V. The power-up case with Cs at 0 V gave 1.0098 pC at 9 pF and 1.0093 pC
    at 65 pF (`signoff sim ... powerup --corner typical`, extracted core, this version).
 
+Model and logic
+---------------
+
+The real-number model (model/hc_cfc_model.sv) runs the real sequencer and window counter
+(rtl/hc_logic.sv) in Verilator, and takes its parameters from block runs that the model
+bench makes at the same corner (hyalinecharge/model_bench.py). Figures below are from
+`signoff sim` runs of the model bench at each corner, extracted core, with the machine
+shared with other simulations.
+
+Injection into a held node reads high
+   The model first took its charge per code from tb/inj_code.sp alone, which injects into
+   sum held by the OTA in reset, and read 0.31 % (typical), 0.86 % (slow_cold) and 0.15 %
+   (fast_hot) above a convert run at 0.5 uA at the same code. One injection at code 16 into
+   the integrating node with 65 pF on iin (model/residual.sp) delivers 0.34, 0.92 and
+   0.18 % less than into the held node. The single-pole estimate of the plan's budget does
+   not describe it: the extracted loop's unity-gain frequency at 65 pF is 44 MHz at
+   typical, because Sin hides Cs, so by that estimate the residual would be e^-27. Where
+   the charge goes was not isolated. The model bench measures the residual at every corner
+   and the model takes it off each injection; the agreement with the transistors at 0.5 uA
+   is now -0.03 to -0.06 %.
+
+Charge read from an integrated current
+   inj_code first integrated the current through its sense source over the saved points,
+   which at the converter decks' 5 ns maximum step read the base 3 % and bit 0 9 % low
+   against a 0.1 ns run (104 CPU-s). The current is now integrated on 1 pF by a
+   current-controlled source, which the solver keeps within its tolerances: within 0.02 %
+   of the 0.1 ns run at 11 CPU-s.
+
+inj_code's operating point
+   With the planted trim_gating fault at fast_hot the operating point failed, and ngspice
+   fell back on a short transient from 0 V that left vcm's 100 nF at 1.30 V; the base read
+   70 units and the run stopped with "timestep too small". The deck now starts at power-on
+   with the supplies, references and Cs charged, as the convert deck does, and injects
+   from 600 ns on; the charges equal the operating-point runs within 0.01 fC.
+
+Model speed in Verilator
+   The first model took 1.9 us a clock at 4 uA, 190 s for a 10 s window. Verilator inlines
+   every call of a function with its own zero-initialised locals, and the model ran on a
+   strobe of its own before each edge, four evaluations a clock. It now moves once after
+   each edge, on a toggle of the clock's edges, with one call site for each function, and
+   the crossing search tests its Newton step before the bracket (a root met exactly fell
+   back on 20 halvings). 4 uA over 10 s costs 35 to 47 CPU-s.
+
+Idle-clock skipping
+   Skipping first jumped over a window's start, whose restart pulse had not yet reached
+   the window counter, and over current steps that the model had not yet seen. It now
+   also needs no restart pending and no step in the clock, and the harness gives the
+   asynchronous reset a falling edge at start, since two-state flops see none at time 0.
+   Counts and final state equal those of every-clock stepping at 30 pA, 3 nA, 300 nA,
+   1 uA and 4.4 uA over two windows each (tests/test_model.py).
+
+The stretch linearity from 100 nA up
+   lin_err_1pa_pct takes 100 s windows from 1 pA to 10 nA only. From 100 nA to 4 uA it
+   takes the 10 s windows of lin_err_pct, which hold at least a million counts, so their
+   quantisation is below 1e-4 %; 100 s windows there would cost about 8 CPU-minutes a
+   corner. The stretch row gates nothing.
+
+What the model leaves out
+   The residual is measured at 65 pF and code 16 and held constant, so its change with Cs
+   (about 0.7 % from 9 to 65 pF by the plan's estimate) is not modelled; the bursts of the
+   logic bench at 9 pF use it too. The comparator has one delay for each direction, which
+   does not vary with out's slope. v_sum_min (-0.6 V, where the junctions on the summing
+   node conduct) is a set value, not a simulated one.
+
+Logic through the OpenROAD flow
+   hc_logic (sequencer and window counter, 124 flops, 1,073 cells) goes through the kit's
+   stock flow on a 205 um die at 61.6 % utilisation, timed at the slow and fast corners
+   with a 5 % derate (flow/, hyalinecharge/flow_bench.py). In the runs made while building
+   it (`signoff sim` of the flow bench, four runs, the same database each time), the worst
+   setup slack was 7.81 ns, set by the 10 ns bound on rst_n into the window counter's
+   resets, and the worst hold slack 0.125 ns at the fast corner. The router and the final
+   antenna check reported no violation, and the kit's KLayout DRC (without density and
+   extra rules, run once by hand) found none. The window counter's flops clear on rst_n
+   directly, which is safe only because rst_int stays high for at least 26 clocks after a
+   release; the SDC's exception on rst_n rests on that. A run takes 4.7 to 5.8
+   CPU-minutes on one core, about 80 % of it in detailed routing.
+
 CPU time of the benches
 -----------------------
 

@@ -6,7 +6,11 @@ the worst corner. The table keeps each fault that held, how the design answers i
 test or run that covers it. A second reading of the plan, again without simulation, added
 R1 to R3. The converter as first landed (schematic, three locked corners) was then read
 the same way, from its netlists, benches and waveforms and from short benches at crossed
-corners, which added L1 to L8.
+corners, which added L1 to L8. A reading of the converter with its core drawn and
+extracted, from a whole CI run and held-out convert runs, added L9 to L12. The planned
+isolated p-well of the summing-node switches (I1 to I3) and the work beyond the
+specification (B1 to B5) were reviewed before they were built; their rows say so, and each
+is covered when its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -188,3 +192,95 @@ corners, which added L1 to L8.
      - tests/test_measure.py (test_trace_that_stops_before_t_stop,
        test_charge_with_low_current_above_one_microampere at 0.1, 1.2 and 2.25 uA,
        test_cf_at_any_current up to 4 uA).
+   * - L9
+     - The specification's measurement takes the mean interval over at least 40 counts at
+       4 uA, and the convert, powerup and trim runs take 20 (22 at slow_cold).
+     - serious
+     - Open. 40 counts at 4 uA in every bench that measures there, with any stall mended at
+       its cause.
+     - Listed on signoff/pending (measurement_counts_4u). The design notes keep the
+       attempts so far.
+   * - L10
+     - powerup_count measures 4 uA from 6.5 us after integrate begins, so charge that Cs
+       dumped at release would be taken up before the window: 3.25 pC from a 50 mV
+       shortfall at 65 pF would still read about 1.009 pC.
+     - serious
+     - Open. Judge the counts from the end of the reset hold against the source's charge
+       and the state change of Cf and Cs from that moment, at 9 and 65 pF.
+     - Listed on signoff/pending (review_l10_powerup_window). `make reset-hold` already
+       counts from the start of integrate.
+   * - L11
+     - Cf from a quiet stretch at 0.5 uA leaves out C_node d(iin)/dt while iin still moves
+       1 us after an injection, and cf_pf reads 1.3 to 2.9 % high; q05 and q4 move by at
+       most 0.02 %.
+     - minor
+     - Open. Include the term, or take Cf from the charge balance everywhere.
+     - Listed on signoff/pending (review_l11_cf_tail).
+   * - L12
+     - signoff/crossed.toml lists hc_ota, hc_sw and hc_cref as schematics, and its loop
+       and sw_settle decks include hc_core, which has no estimated wire loads since it was
+       drawn, so those crossed rows simulate a bare schematic.
+     - minor
+     - Open. Run them on the extracted core.
+     - Listed on signoff/pending (review_l12_crossed_extracted).
+   * - I1
+     - The kit's Magic extraction, which LVS uses, gives no isolbox device, so an isolbox
+       instance in hc_sw's schematic would fail hc_core's LVS.
+     - serious
+     - For the isolated p-well, when it is built: the moved switches' bulk on vcm in the
+       schematic and no isolbox instance; the ring's tie held by a pending row with a
+       tool reason and the layout script's own assertion.
+     - Not built: the switches sit in the substrate today (later work beyond the
+       specification, listed on signoff/pending as isolated_well).
+   * - I2
+     - With the isolated well's ring on vdda, vcm present before vdda forward-biases the
+       tub and drew 6.5 mA from vcm in the kit's isolbox model.
+     - serious
+     - Ring and nBuLay tied to vcm, so the tub has zero bias in every supply order.
+     - Not built (isolated_well on signoff/pending); the power-up bench with vcm before
+       vdda comes with it.
+   * - I3
+     - In the isolated well an overload burst pulls sum toward the well's clamp at vcm -
+       0.6 V within 1 to 2.5 us, so an unflagged burst loses charge sooner than in the
+       substrate.
+     - minor
+     - State the clamp in the datasheet; the model clamps sum there.
+     - Not built (isolated_well). The model clamps sum at the substrate junction today,
+       and its overload case is in the logic bench.
+   * - B1
+     - The input pin's ESD diodes in wells at vcm see the OTA's offset, and the kit's rated
+       diodes leak 25 fA a millivolt at 55 C, so two channels' offsets add error to the
+       subtraction.
+     - serious
+     - Guard buffer with a trimmed or auto-zeroed offset, a leakage case at the node's
+       offset, and the model carrying each channel's offset.
+     - Not built: the pin protection and the second channel are later work beyond the
+       specification (input_pin and second_channel on signoff/pending).
+   * - B2
+     - A 2 kV discharge into iin would put 12 V on the switches' drains and gates with no
+       series resistance before Sin and Sp.
+     - serious
+     - A series rppd after the primary diodes, small secondary diodes, a guard line; no
+       rating that the kit does not give.
+     - Not built (input_pin on signoff/pending).
+   * - B3
+     - The stock analog pad on vcm conducts into vdda when vcm comes up first, and vcm
+       sags to 0.96 V.
+     - serious
+     - Nothing on vcm's pin conducts at 1.5 V with vdda at 0, or a stated supply order.
+     - Not built (input_pin on signoff/pending). The datasheet states that vcm, vchg and
+       vth come from outside with no pad.
+   * - B4
+     - Drawing every block with its schematic's fingers adds at least 72 extracted
+       transistors and about 33 CPU-minutes, which CI cannot take.
+     - serious
+     - Few wide fingers; count the devices and budget the CPU time before drawing.
+     - Not built: only hc_core is drawn (every_block_drawn on signoff/pending). The CPU
+       time of each bench is recorded in the design notes.
+   * - B5
+     - The plate lines between hc_injector and hc_core lie in hc_cfc, which no leaf draws,
+       so they would be left undrawn and unextracted.
+     - minor
+     - Estimated wire loads stay on the nets between blocks until hc_cfc is drawn.
+     - Open: hc_cfc carries estimated loads on out and the shifted inj today, and none on
+       the plate lines; they come with every_block_drawn on signoff/pending.

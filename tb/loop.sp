@@ -81,6 +81,8 @@ let pm = 180 + ph_ugf
 let t0_db = mag_int[0]
 echo "t0_db = $&t0_db"
 echo "pm_deg = $&pm"
+* loop gain for the datasheet's plot
+wrdata loop_gain.dat mag_int ph_int
 
 * reset mode: T-switch closed, Sin open, Sp closed
 alter @Vrst[dc] = $vdv
