@@ -1,10 +1,10 @@
 """Writes the datasheet's generated parts from one whole sign-off run.
 
-    python3 doc/datasheet.py RUN LABEL [NOISE]
+    python3 doc/datasheet.py RUN LABEL [NOISE NOISE_LABEL]
 
 RUN is the run's folder of signoff/hyalinecharge.toml (build/signoff/hyalinecharge after
 `signoff run`), LABEL names that run in the datasheet, and NOISE is the folder of a
-`make noise` run (build/long/noise). It rewrites the electrical and noise tables of
+`make noise` run (build/long/noise), named by NOISE_LABEL. It rewrites the electrical and noise tables of
 doc/datasheet.rst between their markers, and writes doc/linearity.png and
 doc/loop_gain.png.
 """
@@ -29,14 +29,14 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 
 # what each bench simulates
 SOURCE = {
-    "convert": "transistors, extracted core",
-    "trim": "transistors, extracted core",
-    "powerup": "transistors, extracted core",
-    "power": "transistors, extracted core, logic at gate level",
-    "loop": "transistors, extracted core",
-    "startup": "transistors",
+    "convert": "schematic, core extracted",
+    "trim": "schematic, core extracted",
+    "powerup": "schematic, core extracted",
+    "power": "schematic, core extracted, logic at transistor level",
+    "loop": "schematic, core extracted",
+    "startup": "schematic",
     "leak": "extracted core",
-    "inj_code": "extracted core",
+    "inj_code": "extracted core, schematic injector",
     "model": "model",
     "logic": "RTL and gate level",
     "flow": "routed layout",
@@ -50,11 +50,10 @@ class DatasheetError(Exception):
 
 def rows():
     """Every row of the converter's configuration, locked ones first, in file order."""
-    found = []
-    for path in (ROOT / "signoff" / "hyalinecharge.limits.toml",
-                 ROOT / "signoff" / "hyalinecharge.toml"):
-        found += tomllib.loads(path.read_text()).get("spec", [])
-    return found
+    locked = tomllib.loads((ROOT / "signoff" / "hyalinecharge.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff" / "hyalinecharge.toml").read_text())
+    return ([dict(row, own=False) for row in locked.get("spec", [])]
+            + [dict(row, own=True) for row in own.get("spec", [])])
 
 
 def limit(row):
@@ -96,9 +95,10 @@ def electrical(run, label):
     table = values(run)
     lines = [
         f"Figures of {label}. Each row gives its limit and the figures at each corner where",
-        "it is judged (a range where the row runs at several conditions or mismatch samples),",
-        "what was simulated, and the bench. Rows after power and the model's are the",
-        "project's own.",
+        "it is judged (a range where the row runs at several conditions or mismatch samples;",
+        "a blank where the row is not judged at that corner), what was simulated, and the",
+        "bench. The logic's and the flow's rows have no corner and stand under typical. Rows",
+        "marked (own) are the project's own, beyond the specification's table.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -118,11 +118,13 @@ def electrical(run, label):
         if not figures:
             missing.append(row["name"])
             continue
+        # a bare |x| would be a substitution in reST
+        about = row["about"].replace("|", "\\|") + (" (own)" if row["own"] else "")
         lines += [
-            f"   * - {row['about']}",
+            f"   * - {about}",
             f"     - {limit(row)}",
             *[f"     - {shown(figures.get(corner, []))}" for corner in CORNERS],
-            f"     - {SOURCE.get(bench, 'transistors')} ({bench})",
+            f"     - {SOURCE[bench]} ({bench})",
         ]
     if missing:
         lines += ["", "Rows with no figure in that run: " + ", ".join(missing) + "."]
@@ -248,15 +250,16 @@ def loop_plot(run, label):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
+    if len(argv) not in (3, 5):
         raise SystemExit(__doc__)
     run, label = argv[1], argv[2]
     text = DATASHEET.read_text()
     text = replace(text, "electrical table", electrical(run, label))
-    if len(argv) == 4:
-        text = replace(text, "noise table", noise(argv[3], "the `make noise` run"))
-    linearity_plot(run, label)
-    loop_plot(run, label)
+    if len(argv) == 5:
+        text = replace(text, "noise table", noise(argv[3], argv[4]))
+    short = label.split(" (")[0]
+    linearity_plot(run, short)
+    loop_plot(run, short)
     DATASHEET.write_text(text)
 
 

@@ -128,7 +128,7 @@ Drawn core
 ----------
 
 hc_core (the OTA, the switches, Cf and the reference array) is drawn by layout/hc_core.py
-from the kit's PCells, with each device's size read from cells/*.spice, so a change of a
+from the kit's PCells, with each device's size read from the cells' SPICE files, so a change of a
 size reaches the layout at the next `make layout`. The array is 11 by 11 units with a ring
 of dummies; each bit is point-symmetric about the centre, so every bit's centroid lies
 exactly there, and each left-plate track runs only as far as its net's last unit in the
@@ -646,22 +646,59 @@ Logic through the OpenROAD flow
    release; the SDC's exception on rst_n rests on that. A run takes 4.7 to 5.8
    CPU-minutes on one core, about 80 % of it in detailed routing.
 
+Power with the logic at transistor level
+   The synthesised logic (hc_logic, 597 cells, 6,870 transistors) costs 30 to 68 CPU-s a
+   clock at transistor level, so the old single transient with the sequencer at transistor
+   level (12.5 CPU-minutes in the last CI run) would have taken roughly an hour with the
+   window counter. Run alone through reset, the logic stopped with "timestep too small"
+   where integrate begins, at 2.85 us after 17.5 CPU-minutes (2 ns steps) and at 2.75 us
+   after 12.5 (10 ns). The power bench (hyalinecharge/power_bench.py) now records the
+   comparator in a run of the analog part with the logic co-simulated, runs the gate-level
+   netlist through reset in Icarus on that record, and starts a 6.5-clock transistor-level
+   run of the logic from its flops' state there, which must repeat the analog run's
+   injections and the gate-level run's window end and n_counts. The total is the analog
+   run's vdda and vddd power over count cycles 3 to 11 plus the logic run's over count
+   cycles 3 to 5, with a window end every five clocks, more often than any real use. The
+   kit buffers that stand in for the logic's pins in the analog run, and the pad-side
+   drivers of the logic run, draw from supplies outside the figure; the power of the
+   external clock driver into the logic's 124 clock pins is printed apart (p_clock_pin_mw,
+   7 uW at typical) and not counted, since the clock comes from outside. At typical
+   (`signoff sim`, extracted core): 0.845 mW, against 0.821 mW for the old bench with the
+   sequencer alone; the window counter is most of the difference.
+
+Initial state of the transistor-level logic
+   With uic and .ic on every net and latch node, the PSP devices kept none of it (no
+   injection in 1.16 us). The operating point from nodesets or held .ic values took 2.7
+   CPU-minutes in one run and was still in gmin stepping after 9 to 17 CPU-minutes in three
+   others. Each latch node is now held by a 10 mS conductance that fades to zero from 5 to
+   6 ns after power-on.
+
+Steps into a clock edge
+   With steps of up to 10 or 50 ns the logic run stopped with "timestep too small" at the
+   start of a clock edge; 2 ns steps passed but cost 20 time points a quiet half clock. A
+   source that loads nothing now sets a time point 1 ns before each edge, with steps up to
+   10 ns. reltol 1e-2 saved a third of the time points and stalled at 0.825 us; not kept.
+
+Replayed comparator
+   A PWL copy of every recorded point cost about 70 time points an edge. Each edge is now one
+   ramp between its 10 % and 90 % crossings.
+
 CPU time of the benches
 -----------------------
 
-The last whole CI run of this version (commit b7b5540, .ci/run in a fresh clone with an
-empty HOME and ../shared beside it, exactly as CI runs it) was green (crossed SIGNOFF PASS,
-hc_core SIGNOFF PASS, hyalinecharge SIGNOFF OPEN with only the model, logic and flow rows
-open) and took 134.0 CPU-minutes (user 133.2 plus system 0.9, from the shell's `times`) and
-38.0 minutes on the eight cores of the development machine. .ci/run now lets signoff run at
-most four simulations at once. The decks were those of the three runs before, and every
-figure was the same to the last digit; those runs took 120.7 and 178.4 CPU-minutes held to
-two cores with taskset (the machine ran every bench 1.3 to 1.8 times slower in the second),
-and 180.4 CPU-minutes with eight simulations at once on all eight cores, over the 180 of
-CI. The same work thus cost 134.0 CPU-minutes four at a time against 180.4 eight at a time.
-The 140 CPU-minutes aimed at were met in two of these four runs, by 6 CPU-minutes in the
-last, so ci_cpu_time stays on signoff/pending. The table gives the last run; each run's
-time is its wall time there, with four runs sharing the machine, which equals its CPU time.
+The last whole CI run (commit 66aa501, .ci/run in a fresh clone with an empty HOME and
+../shared beside it, exactly as CI runs it, at most four simulations at once on the eight
+cores of the development machine) was green: crossed, hc_core and hyalinecharge all SIGNOFF
+PASS, with the model, the logic bench, the reset test, the flow and the power bench with the
+window counter in it. It took 96.3 CPU-minutes (user 95.1 plus system 1.1, from the shell's
+`times`) and 26.5 minutes. The decks of convert, trim and powerup were those of the runs
+before, and every figure of theirs was the same to the last digit. The run before, with
+less work (no model, logic or flow, and the sequencer alone at transistor level for power),
+took 134.0 CPU-minutes on the same machine on another day, and the same decks had taken
+120.7 and 178.4 held to two cores with taskset: the machine's speed moves the whole by up
+to 1.5 times, which from 96.3 still stays within the 180 of CI. The table gives the last
+run; each run's time is the span of its run folder there, with at most four runs sharing
+the machine, which equals its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -673,23 +710,46 @@ time is its wall time there, with four runs sharing the machine, which equals it
    * - convert, each corner and mismatch sample
      - 37 us, 0.5 uA then 4 uA
      - 11
-     - 4.6 to 8.2 min (68.5 min in all)
+     - 2.8 to 4.5 min (38.7 min in all)
    * - trim, each corner
      - two or three runs of 16.6 us at 27 C, then the convert run at the corner
      - 3
-     - 9.6 to 14.9 min (36.9 min in all)
+     - 8.2 to 9.3 min (26.2 min in all)
+   * - model, each corner
+     - block decks (inj_code twice, loop, leak, comparator, core_char, residual), a convert
+       run of 26.5 us at 0.5 uA, the model's trim and sweeps in Verilator
+     - 3
+     - 2.6 to 3.4 min (9.0 min in all)
    * - powerup
      - 27.7 us, 10 us ramp, then 4 uA, 0.5 uA and 4 uA, at 9 and 65 pF
      - 2
-     - 5.3 and 6.8 min
+     - 2.8 and 3.1 min
    * - power
-     - 6.2 us at 4 uA, sequencer at transistor level (about 1500 devices)
+     - 6.2 us of the analog part at 4 uA, the logic in Icarus, then 6.5 clocks of the logic
+       at transistor level (6,870 transistors)
      - 1
-     - 12.5 min
-   * - loop, startup, leak (and the start-up fault)
+     - 5.2 min
+   * - flow
+     - the OpenROAD flow of hc_logic on one core, and its timing at two corners
+     - 1
+     - 5.3 min
+   * - inj_code, each corner
+     - one injection cycle for the base and each trim bit, extracted core
+     - 3
+     - about 15 s each
+   * - logic
+     - the Verilator bench around the model (build included), the reset test on the RTL and
+       the gate-level netlist
+     - 1
+     - about 20 s
+   * - loop, startup, leak
      - AC, 40 us of bias start-up, DC
      - 17
      - under 10 s each
+   * - the four faults of signoff/hyalinecharge.toml
+     - startup, inj_code at three corners, the logic bench twice
+     - 4
+     - 41 s in all (wall, runs side by side)
    * - signoff/crossed.toml, every bench at 13 corners
      - AC, DC and short transients
      - 78
@@ -699,11 +759,11 @@ time is its wall time there, with four runs sharing the machine, which equals it
      - 1
      - under 1 minute in all
 
-The convert transient still misses the plan's 3 minute target (4.6 to 8.2 minutes a run in
-the last CI run, 5.3 minutes at typical with one other run beside it). Each PSP evaluation
-costs about 10 us here, so the converter's 250 transistors cost about 4 ms an iteration, and
-an injection costs far more than the ramps between them: the 4 uA part takes about 28 CPU-s
-a microsecond against 3 at 0.5 uA. Attempts, in order: KLU (15 % faster with 0.5 ns steps,
+The convert transient still misses the plan's 3 minute target at the corners (2.8 to 4.5
+minutes a run in the last CI run, 4.3 at typical; 4.6 to 8.2 in the run before, on a
+slower day of the machine). Each PSP evaluation costs about 10 us here, so the converter's
+250 transistors cost about 4 ms an iteration, and an injection costs far more than the
+ramps between them: the 4 uA part takes about 28 CPU-s a microsecond against 3 at 0.5 uA. Attempts, in order: KLU (15 % faster with 0.5 ns steps,
 slower with larger ones, not kept); a 10 ns step cap (2.1 times faster, kept, later 5 ns
 for robustness); removing the clock buffer (1.8 times faster, kept); trapezoidal
 integration (25 % faster than gear, kept, later dropped for the stalls at gate edges);

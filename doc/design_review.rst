@@ -41,8 +41,10 @@ is covered when its part is built.
        edge. The decision two clocks after an injection began uses the sample from the end
        of the inject phase.
      - tests/cases/hc_sequencer_tb.sv (a short comparator pulse gives one injection, a held
-       comparator gives one every two clocks). The convert bench prints double_05 and
-       min_gap4_clocks. The slow_cold convert run covers the corner.
+       comparator gives one every two clocks), and the same two cases on hc_logic in the
+       logic bench (tests/cases/hc_logic_bench_tb.sv, row logic_bench), where the planted
+       rising-edge fault (tests/faults/sequencer_edge.patch) is caught. The convert bench
+       prints double_05 and min_gap4_clocks, held by rows at every corner.
    * - DR3
      - Matched endpoints on out alone often did not exist, and where they did the residual
        on sum and Cs still differed, so the charge per count was off by up to 1 %.
@@ -77,14 +79,16 @@ is covered when its part is built.
        flagged only after 64 injections.
      - serious
      - Overload after 16 decisions in a row taken with the comparator high.
-     - tests/cases/hc_sequencer_tb.sv (15 decisions do not set it, 16 do). The 10 uA burst
-       in the model is not built yet.
+     - tests/cases/hc_sequencer_tb.sv and the logic bench (15 decisions do not set it, 16
+       do). In the logic bench a 10 uA, 10 us burst on the real-number model at 9 pF and at
+       65 pF raises overload and flags the window that holds it (row logic_bench).
    * - DR8
      - A whole-converter transient of 5 minutes put CI over its CPU budget.
      - serious
      - One transient for both currents, mismatch at typical only, faults on short rows.
-     - The CPU time of each bench is recorded in the design notes. The convert transient
-       does not meet the 3 minute target yet (see the design notes).
+     - The CPU time of each bench and of the whole CI is recorded in the design notes. The
+       convert transient does not meet the 3 minute target at the corners yet
+       (convert_cpu_time on signoff/pending).
    * - DR9
      - At 32 MHz of gain-bandwidth the injection residual carried over between injections
        at 4 uA exceeded its budget.
@@ -104,8 +108,11 @@ is covered when its part is built.
      - serious
      - The sequencer gives a restart pulse when integrate or isolate begins, and every mode
        change passes through reset. The window counter must discard its window on it.
-     - tests/cases/hc_sequencer_tb.sv checks the pulse. The window counter is not built
-       yet (signoff/pending).
+     - tests/cases/hc_sequencer_tb.sv checks the pulse. The window counter (rtl/hc_window.sv)
+       starts a window on it and discards the window in progress during every reset hold:
+       tests/cases/hc_window_tb.sv (restart, isolate and reset cases, run by `make test`),
+       and the logic bench's cases with isolate in mid-window and late in a window, on the
+       model (row logic_bench).
    * - R3
      - Cf taken from the slope of out at 4 uA reads about three times its value, because
        the settling tails of earlier injections bend the slope.

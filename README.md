@@ -30,16 +30,20 @@ While the comparator stays high it injects on every second clock, so full scale 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` of this version in a fresh clone with an
-empty HOME, as CI runs it, with at most four simulations at once (134.0 CPU-minutes, 38.0
-minutes on the eight cores of the development machine); the same decks gave the same
-figures to the last digit in the three whole runs before. The summing-node core (the OTA,
-its switches, Cf and the reference array) is drawn and extracted, and every converter bench
-simulates that extracted netlist; the other blocks are transistor-level schematics with
-estimated wire loads, and the sequencer is co-simulated in Icarus (the power row runs its
-synthesised netlist at transistor level). The charge per count at 4 uA is measured over 20
-counts, where the specification's measurement says 40 (on signoff/pending). signoff/pending
-lists every figure that is not met and every part that is not built.
+Every figure below is from one whole `.ci/run` of this version (commit 66aa501) in a fresh
+clone with an empty HOME, as CI runs it, with at most four simulations at once: all three
+configurations ended SIGNOFF PASS, in 96.3 CPU-minutes and 26.5 minutes on the eight cores
+of the development machine. The convert, trim and powerup figures equal those of the whole
+runs before to the last digit. The summing-node core (the OTA, its switches, Cf and the
+reference array) is drawn and extracted, and every converter bench simulates that extracted
+netlist; the other analog blocks are transistor-level schematics with estimated wire loads.
+The sequencer is co-simulated in Icarus, and the power row runs the synthesised logic,
+sequencer and window counter, at transistor level over two count cycles from the state of
+its gate-level run. The model rows come from the real-number model, with parameters from
+block runs at the same corner. The charge per count at 4 uA is measured over 20 counts,
+where the specification's measurement says 40 (on signoff/pending). signoff/pending lists
+every figure that is not met and every part that is not built. The datasheet
+(doc/datasheet.rst) has every row with its source and the plots.
 
 | row | limit | typical | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -53,8 +57,14 @@ lists every figure that is not met and every part that is not built.
 | summing-node leakage at 55 C, extracted | 10 fA at fast_hot; 10 fA at slow MOS, 55 C | | 8.30 fA (at 55 C) | 7.39 fA | leak |
 | loop phase margin, Cs 9 to 65 pF, extracted loop | at least 50 deg | 118.8 to 120.5 deg | 116.7 to 117.7 deg | 118.8 to 120.7 deg | loop |
 | bias settling after a 10 us ramp | 20 us | 9.39 us | 9.32 us | 9.58 us | startup |
-| power at 4 uA, both supplies | 2 mW at typical | 0.821 mW | | | power |
+| power at 4 uA, both supplies, logic with its window counter | 2 mW at typical | 0.845 mW | | | power |
 | charge per count at 4 uA after power-up with Cs at 0 V, 9 and 65 pF | 0.88 to 1.12 pC | 1.0098 pC (9 pF), 1.0093 pC (65 pF) | | | powerup |
+| linearity, 10 pA to 4 uA, 10 s windows, trimmed (model) | +-5 % | 0.62 % (code 15) | 0.57 % (7) | 0.30 % (25) | model |
+| linearity, 1 pA to 4 uA, 100 s windows (model, stretch) | +-5 % | 0.62 % | 0.57 % | 0.30 % | model |
+| model against transistors, charge per count at 0.5 uA, code 16 | +-2 % | -0.031 % | -0.058 % | -0.030 % | model |
+| charge of trim bits 0 to 4, units of 10 fC (extracted) | own bands about 2^k | 1.02, 2.03, 4.21, 8.08, 16.4 | 1.12, 2.23, 4.60, 8.86, 18.0 | 0.93, 1.85, 3.84, 7.35, 15.0 | inj_code |
+| failed checks of the logic bench; unknown outputs after reset | 0; 0 | 0 of 55; 0 | | | logic |
+| worst setup and hold slack, slow and fast, 5 % derate; router and antenna violations | at least 0 ns; 0 | 7.81 ns, 0.125 ns; 0 | | | flow |
 
 The code-16 charge follows the MIM capacitance corner (cap wcs and bcs move the unit by about
 9 %), which is what the 5-bit trim takes out. The figure below (doc/convert_typical.png,
@@ -75,7 +85,8 @@ kit's DRC with no error and matches its schematic in LVS (`signoff run signoff/h
 
 The project needs the `signoff` command of this machine. It is the sign-off of the design,
 and only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every miss is on the
-pending list. It also needs ngspice 45 with OSDI, Icarus Verilog, Yosys with read_slang,
+pending list. It also needs ngspice 45 with OSDI, Icarus Verilog, Verilator 5, Yosys with
+read_slang, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (platform ihp-sg13g2),
 KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and the IHP SG13G2 kit under
 `$PDK_ROOT`. gdstk comes from PyPI into build/layout-venv.
 
@@ -97,7 +108,12 @@ make test
 and `make layout-png` renders doc/hc_core_layout.png from it.
 `make block BENCH=ota_ac CORNER=slow_cold` runs one of the blocks' own benches
 (tb/blocks/blocks.toml).
-`make reset-hold` runs the long reset case outside CI (reset held 100 us at 4 uA with 9 pF).
+`make reset-hold` runs the long reset case outside CI (reset held 100 us at 4 uA with 9 pF),
+and `make noise` the noise estimate of one count for the datasheet.
+`make flow` takes the logic (sequencer and window counter) through the kit's OpenROAD flow
+into build/flow, and `make flow-png` renders doc/hc_logic_layout.png from that run.
+The real-number model is built into build/model by `make build`; the model bench
+(hyalinecharge/model_bench.py) runs it at a corner.
 `make signoff` runs the converter's sign-off, and `.ci/run` does all of the above as CI does,
 with `signoff run` on every configuration in signoff/: hyalinecharge.toml (the converter,
 kind models), hc_core.toml (the drawn core, kind analog: DRC, LVS, extraction and the
@@ -109,11 +125,13 @@ leakage rows) and crossed.toml (the blocks' short benches at crossed corners).
 |---|---|
 | cells/ | one block a file, hand-written SPICE; hc_core and hc_cfc are the levels above |
 | layout/ | the gdstk script that draws hc_core from the kit's PCells, and the script that renders its PNG |
-| rtl/ | the sequencer in SystemVerilog |
-| syn/ | synthesis of the sequencer onto sg13g2_stdcell for the power bench |
+| rtl/ | the logic in SystemVerilog: the sequencer, the window counter and their top hc_logic |
+| syn/ | synthesis of hc_logic onto sg13g2_stdcell for the power bench and the reset test |
+| model/ | the real-number model of the analog part, its Verilator harness, and its two block decks |
+| flow/ | the OpenROAD flow's configuration, constraints and timing script for hc_logic |
 | sizing/ | gm/ID tables of the kit's hv devices and each block's sizing script |
 | tb/ | the sign-off benches; tb/blocks/ holds each block's own benches |
-| hyalinecharge/ | the measurement (charge per count), the trim procedure and the trim bench |
-| tests/ | unit tests; tests/cases/ the sequencer's directed cases, tests/faults/ planted faults |
+| hyalinecharge/ | the measurement (charge per count), the trim procedure, and the command benches (trim, model, power, logic, flow) |
+| tests/ | unit tests; tests/cases/ the logic's directed cases and benches and the model's typical parameters, tests/faults/ planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| doc/ | the datasheet and its generator, the design review and the design notes |
