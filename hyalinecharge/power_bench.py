@@ -1,6 +1,5 @@
 """Power bench: the analog part at 4 uA with the logic co-simulated, then the logic on transistors."""
 
-import os
 import re
 import resource
 import shutil
@@ -10,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .logic_bench import RTL, stale
+from .logic_bench import CELL_MODELS, RTL, stale
 from .measure import MeasurementError, rising_edges
 from .spice import deck_params, number, read_wrdata
+from .trim_bench import STDCELL, BenchError, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG_DECK = ROOT / "tb" / "power_analog.sp"
@@ -22,10 +22,6 @@ LOGIC_VERILOG = ROOT / "build" / "rtl" / "hc_logic.syn.v"
 SEQUENCER = ROOT / "build" / "rtl" / "hc_sequencer.vvp"
 # ngspice lowercases a model card's strings, so the sequencer is linked into the run folder
 SEQUENCER_LINK = "sequencer.vvp"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-CELL_MODELS = [KIT / "libs.ref" / "sg13g2_stdcell" / "verilog" / "sg13g2_stdcell.v",
-               KIT / "libs.ref" / "sg13g2_stdcell" / "verilog" / "sg13g2_udp.v"]
 
 # the analog run's clock (d_osc in tb/power_analog.sp), and its reset pin's ramp of 1 ns
 # through the bridge, which switches halfway
@@ -48,23 +44,6 @@ TAIL = 30e-9
 EDGE_MATCH = 3e-9
 # flops of the kit whose storage nodes are known: slave net5 (Q) and net2, master net4 and net6
 FLOPS = ("sg13g2_dfrbpq_1", "sg13g2_dfrbpq_2")
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-               if not os.environ.get(k)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    if not netlist.exists():
-        raise BenchError(f"no netlist at {netlist}")
-    return folder, header, netlist
 
 
 def logic_supply(header):
