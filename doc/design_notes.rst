@@ -633,6 +633,14 @@ What the model leaves out
    does not vary with out's slope. v_sum_min (-0.6 V, where the junctions on the summing
    node conduct) is a set value, not a simulated one.
 
+Noise read on the wrong node
+   The first noise deck read the array's right plate against ground and gave 169 uV in
+   the recharge state, nearly three times the 60 uV of kT/C on 1.15 pF, because the left
+   plates' own kT/C on their parasitic to the substrate rode on it. The charge that a count
+   keeps is set by the voltage across the array, so tb/noise.sp now reads the right plate
+   against the base's left plate: 67 uV when S1 opens and 87 uV when S2 opens, 126 aC a
+   count (`make noise`, typical, extracted core).
+
 Logic through the OpenROAD flow
    hc_logic (sequencer and window counter, 124 flops, 1,073 cells) goes through the kit's
    stock flow on a 205 um die at 61.6 % utilisation, timed at the slow and fast corners
@@ -686,19 +694,20 @@ Replayed comparator
 CPU time of the benches
 -----------------------
 
-The last whole CI run (commit 66aa501, .ci/run in a fresh clone with an empty HOME and
+The last whole CI run (commit bf54c94, .ci/run in a fresh clone with an empty HOME and
 ../shared beside it, exactly as CI runs it, at most four simulations at once on the eight
 cores of the development machine) was green: crossed, hc_core and hyalinecharge all SIGNOFF
 PASS, with the model, the logic bench, the reset test, the flow and the power bench with the
-window counter in it. It took 96.3 CPU-minutes (user 95.1 plus system 1.1, from the shell's
-`times`) and 26.5 minutes. The decks of convert, trim and powerup were those of the runs
-before, and every figure of theirs was the same to the last digit. The run before, with
-less work (no model, logic or flow, and the sequencer alone at transistor level for power),
-took 134.0 CPU-minutes on the same machine on another day, and the same decks had taken
-120.7 and 178.4 held to two cores with taskset: the machine's speed moves the whole by up
-to 1.5 times, which from 96.3 still stays within the 180 of CI. The table gives the last
-run; each run's time is the span of its run folder there, with at most four runs sharing
-the machine, which equals its CPU time.
+window counter in it. It took 101.0 CPU-minutes (user 99.8 plus system 1.2, from `time`)
+and 28.1 minutes. The run of commit 66aa501 just before it, whose benches differ only in
+how the power bench's script imports its helpers, gave every figure the same and took 96.3
+CPU-minutes. The convert, trim and powerup figures equal those of the runs before to the
+last digit. The run before these, with less work (no model, logic or flow, and the
+sequencer alone at transistor level for power), took 134.0 CPU-minutes on the same machine
+on another day, and the same decks had taken 120.7 and 178.4 held to two cores with
+taskset: the machine's speed moves the whole by up to 1.5 times, which from 101 still stays
+within the 180 of CI. The table gives the last run; each run's time is the span of its run
+folder there, with at most four runs sharing the machine, which equals its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -710,29 +719,29 @@ the machine, which equals its CPU time.
    * - convert, each corner and mismatch sample
      - 37 us, 0.5 uA then 4 uA
      - 11
-     - 2.8 to 4.5 min (38.7 min in all)
+     - 3.0 to 4.1 min (38.3 min in all)
    * - trim, each corner
      - two or three runs of 16.6 us at 27 C, then the convert run at the corner
      - 3
-     - 8.2 to 9.3 min (26.2 min in all)
+     - 7.8 to 10.6 min (28.4 min in all)
    * - model, each corner
      - block decks (inj_code twice, loop, leak, comparator, core_char, residual), a convert
        run of 26.5 us at 0.5 uA, the model's trim and sweeps in Verilator
      - 3
-     - 2.6 to 3.4 min (9.0 min in all)
+     - 3.3 to 3.7 min (10.6 min in all)
    * - powerup
      - 27.7 us, 10 us ramp, then 4 uA, 0.5 uA and 4 uA, at 9 and 65 pF
      - 2
-     - 2.8 and 3.1 min
+     - 2.8 min each
    * - power
      - 6.2 us of the analog part at 4 uA, the logic in Icarus, then 6.5 clocks of the logic
        at transistor level (6,870 transistors)
      - 1
-     - 5.2 min
+     - 6.3 min
    * - flow
      - the OpenROAD flow of hc_logic on one core, and its timing at two corners
      - 1
-     - 5.3 min
+     - 5.5 min
    * - inj_code, each corner
      - one injection cycle for the base and each trim bit, extracted core
      - 3
@@ -749,7 +758,7 @@ the machine, which equals its CPU time.
    * - the four faults of signoff/hyalinecharge.toml
      - startup, inj_code at three corners, the logic bench twice
      - 4
-     - 41 s in all (wall, runs side by side)
+     - 48 s in all (wall, runs side by side)
    * - signoff/crossed.toml, every bench at 13 corners
      - AC, DC and short transients
      - 78
@@ -759,9 +768,9 @@ the machine, which equals its CPU time.
      - 1
      - under 1 minute in all
 
-The convert transient still misses the plan's 3 minute target at the corners (2.8 to 4.5
-minutes a run in the last CI run, 4.3 at typical; 4.6 to 8.2 in the run before, on a
-slower day of the machine). Each PSP evaluation costs about 10 us here, so the converter's
+The convert transient still misses the plan's 3 minute target (3.0 to 4.1 minutes a run
+in the last CI run, 3.3 at typical; 2.8 to 4.5 in the run of 66aa501 and 4.6 to 8.2 in the
+one before, on a slower day of the machine). Each PSP evaluation costs about 10 us here, so the converter's
 250 transistors cost about 4 ms an iteration, and an injection costs far more than the
 ramps between them: the 4 uA part takes about 28 CPU-s a microsecond against 3 at 0.5 uA. Attempts, in order: KLU (15 % faster with 0.5 ns steps,
 slower with larger ones, not kept); a 10 ns step cap (2.1 times faster, kept, later 5 ns

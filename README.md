@@ -30,9 +30,9 @@ While the comparator stays high it injects on every second clock, so full scale 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` of this version (commit 66aa501) in a fresh
+Every figure below is from one whole `.ci/run` of this version (commit bf54c94) in a fresh
 clone with an empty HOME, as CI runs it, with at most four simulations at once: all three
-configurations ended SIGNOFF PASS, in 96.3 CPU-minutes and 26.5 minutes on the eight cores
+configurations ended SIGNOFF PASS, in 101.0 CPU-minutes and 28.1 minutes on the eight cores
 of the development machine. The convert, trim and powerup figures equal those of the whole
 runs before to the last digit. The summing-node core (the OTA, its switches, Cf and the
 reference array) is drawn and extracted, and every converter bench simulates that extracted
