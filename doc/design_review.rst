@@ -137,8 +137,8 @@ is covered when its part is built.
      - moderate
      - The hold went to 24 clocks, which adds no diffusion on iin. sizing/hc_sw.py checks
        the hold at that crossing.
-     - tb/blocks/sw_settle.sp prints the margin against the hold, row sp_settles_in_hold of
-       signoff/crossed.toml at every crossing; tests/cases/hc_sequencer_tb.sv checks the
+     - tb/sw_settle.sp prints the margin against the hold, row sp_settles_in_hold of
+       signoff/crossed.toml at every crossing, on the extracted core; tests/cases/hc_sequencer_tb.sv checks the
        clock on which reset ends.
    * - L3
      - With the real bias the OTA's GBW was 40.7 MHz at slow_cold and 39.0 MHz there at
@@ -228,8 +228,12 @@ is covered when its part is built.
        and sw_settle decks include hc_core, which has no estimated wire loads since it was
        drawn, so those crossed rows simulate a bare schematic.
      - minor
-     - Open. Run them on the extracted core.
-     - Listed on signoff/pending (review_l12_crossed_extracted).
+     - signoff/crossed.toml gives hc_core its layout, so the loop deck runs the extracted
+       core. The sw_settle deck now drives the extracted core in its reset hold (the OTA
+       a follower of vcm through the T-switch, biased by hc_bias and loaded by the
+       comparator) instead of hc_sw alone with an ideal summing node. The block benches of
+       the OTA, the switches and the array keep their schematics, without wire loads.
+     - loop and sw_settle at the 13 corners of signoff/crossed.toml (extracted core).
    * - I1
      - The kit's Magic extraction, which LVS uses, gives no isolbox device, so an isolbox
        instance in hc_sw's schematic would fail hc_core's LVS.

@@ -69,3 +69,30 @@ def test_bench_deck_takes_the_parameters(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(trim_bench.BenchError):
         trim_bench.environment()
+
+
+def test_neighbour_left_out_only_when_it_cannot_win():
+    # the predicted code lands 0.1 % high: even 0.25 % off each way, code 15 stays 0.5 %
+    # or more away, so one run does
+    measure, calls = converter(1.0, {16: 0.001})
+    result = trim.choose(measure)
+    assert result.code == 16 and calls == [16]
+
+    # 0.4 % high: code 15 could come within 0.4 % with the tolerance, so it is measured
+    measure, calls = converter(1.0, {16: 0.004})
+    result = trim.choose(measure)
+    assert sorted(set(calls)) == [15, 16]
+    assert result.code == 16
+
+    # the same, the other sign, and a neighbour whose own error makes it the better code
+    measure, calls = converter(1.0, {16: -0.004, 17: -0.0095})
+    result = trim.choose(measure)
+    assert sorted(set(calls)) == [16, 17]
+    assert result.code == 17
+
+
+def test_neighbour_rule_with_unequal_charges_in_both_orders():
+    assert not trim.neighbour_can_win(16, 1.001e-12, 15)
+    assert trim.neighbour_can_win(16, 1.004e-12, 15)
+    assert not trim.neighbour_can_win(16, 0.999e-12, 17)
+    assert trim.neighbour_can_win(16, 0.996e-12, 17)
