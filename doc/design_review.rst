@@ -203,26 +203,36 @@ is covered when its part is built.
      - The specification's measurement takes the mean interval over at least 40 counts at
        4 uA, and the convert, powerup and trim runs take 20 (22 at slow_cold).
      - serious
-     - Open. 40 counts at 4 uA in every bench that measures there, with any stall mended at
-       its cause.
-     - Listed on signoff/pending (measurement_counts_4u). The design notes keep the
-       attempts so far.
+     - 40 counts at 4 uA in every bench that measures there: convert ends at 42.5 us, the
+       trim bench's final run uses that deck, and powerup counts at least 40 from the end
+       of the reset hold. The powerup deck's steps are capped at 2 ns, where a 5 ns step
+       into the comparator's flip stalled its 9 pF run.
+     - The convert and trim runs of a whole CI run, each with at least 40 counts at 4 uA;
+       the unit tests of the convert and powerup decks' own timing at 0.88, 1.0 and
+       1.12 pC.
    * - L10
      - powerup_count measures 4 uA from 6.5 us after integrate begins, so charge that Cs
        dumped at release would be taken up before the window: 3.25 pC from a 50 mV
        shortfall at 65 pF would still read about 1.009 pC.
      - serious
-     - Open. Judge the counts from the end of the reset hold against the source's charge
-       and the state change of Cf and Cs from that moment, at 9 and 65 pF.
-     - Listed on signoff/pending (review_l10_powerup_window). `make reset-hold` already
-       counts from the start of integrate.
+     - The chamber draws 4 uA throughout, and powerup counts from in_en rising to the last
+       injection before t_stop, against the source's charge and the state change of Cf
+       and Cs from that moment. At the start out and sum are taken at vcm and iin where
+       integrate holds it (its mean offset from sum over the window's second half), so
+       what Cs holds apart from that at the release moves the figure. reset_hold shares
+       the measurement (hyalinecharge/release.py).
+     - powerup_count at 9 and 65 pF; tests/test_release.py, where a trace with charge
+       dumped at the release (20 and 50 mV at 65 pF, 50 mV at 9 pF) departs from its
+       known charge by more than the printed bound.
    * - L11
      - Cf from a quiet stretch at 0.5 uA leaves out C_node d(iin)/dt while iin still moves
        1 us after an injection, and cf_pf reads 1.3 to 2.9 % high; q05 and q4 move by at
        most 0.02 %.
      - minor
-     - Open. Include the term, or take Cf from the charge balance everywhere.
-     - Listed on signoff/pending (review_l11_cf_tail).
+     - Each quiet stretch gives Cf = (I + C_node d(iin)/dt) / d(out - sum)/dt.
+     - tests/test_measure.py (test_cf_while_the_source_still_settles, with iin still
+       moving by 3 to 6 % of I in the stretch, which the old measurement failed); cf_pf of
+       the convert runs (2.0035 pF at typical).
    * - L12
      - signoff/crossed.toml lists hc_ota, hc_sw and hc_cref as schematics, and its loop
        and sw_settle decks include hc_core, which has no estimated wire loads since it was

@@ -21,10 +21,8 @@ HOLD_CLOCKS = 24
 RESET_SETTLE = (HOLD_CLOCKS + 3) * CLOCK
 STEP_SETTLE = 1e-6
 MIN_COUNTS_LOW = 10
-# Each estimate is corrected by the integrator's state at its two ends, so its error does
-# not shrink with the count: cut to 20 to 25 counts at 4 uA, traces of 42 to 51 counts gave
-# the same charge within 0.015 % (design notes), and the printed bound covers the rest.
-MIN_COUNTS_HIGH = 20
+# the specification's measurement: at least 10 counts at 0.5 uA and 40 at 4 uA
+MIN_COUNTS_HIGH = 40
 NOMINAL_CHARGE = 1e-12
 
 
@@ -86,15 +84,13 @@ def main(argv=None):
     parser.add_argument("--trace", default="convert.dat",
                         help="trace, relative to $SIGNOFF_DIR")
     parser.add_argument("--deck", default="run.sp", help="deck, relative to $SIGNOFF_DIR")
-    parser.add_argument("--cf-only-low", action="store_true",
-                        help="use the low current only for Cf, too few counts to measure it")
     args = parser.parse_args(argv)
 
     def figures():
         deck = folder / args.deck
         if not deck.exists():
             raise MeasurementError(f"no deck at {deck}")
-        return analyse(folder / args.trace, deck_params(deck), measure_low=not args.cf_only_low)
+        return analyse(folder / args.trace, deck_params(deck))
 
     return print_figures("convert", figures)
 

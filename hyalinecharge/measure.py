@@ -88,11 +88,13 @@ def feedback_capacitance(trace, edges, current, c_node, settle=1e-6, guard=50e-9
                          inject=100e-9, switch_guard=20e-9):
     """Cf from the stretches between injections.
 
-    Where the last injection lies at least settle behind, Cf = I / slope of
-    (out - sum). At higher currents no such stretch exists, so each stretch
-    from the end of an injection to the next one gives Cf from its own charge
-    balance, Cf = (I dt + C_node d(sum)) / d(out - sum), which holds through
-    the settling tail.
+    Where the last injection lies at least settle behind, the slopes of
+    (out - sum) and of the source node give Cf = (I + C_node d(node)/dt) /
+    d(out - sum)/dt. Cs behind the input switch is still settling there, and
+    without its term Cf reads a few percent high. At higher currents no such
+    stretch exists, so each stretch from the end of an injection to the next
+    one gives Cf from its own charge balance, Cf = (I dt + C_node d(node)) /
+    d(out - sum), which holds through the settling tail.
     """
     if current <= 0:
         raise MeasurementError("Cf needs a positive current")
@@ -102,8 +104,10 @@ def feedback_capacitance(trace, edges, current, c_node, settle=1e-6, guard=50e-9
         if t1 - (start + settle) >= 0.2e-6:
             window = (trace.time >= start + settle) & (trace.time <= t1)
             if np.count_nonzero(window) >= 5:
-                slopes.append(np.polyfit(trace.time[window],
-                                         trace.out[window] - trace.sum[window], 1)[0])
+                time = trace.time[window]
+                feedback = np.polyfit(time, trace.out[window] - trace.sum[window], 1)[0]
+                node = np.polyfit(time, trace.node[window], 1)[0]
+                slopes.append((feedback, current + c_node * node))
                 continue
         # S2 opens a few ns after inj falls, and nothing moves before inj rises again
         t0, t1 = start + inject + switch_guard, stop - switch_guard / 2
@@ -115,11 +119,16 @@ def feedback_capacitance(trace, edges, current, c_node, settle=1e-6, guard=50e-9
         d_feedback = (v_out[1] - v_sum[1]) - (v_out[0] - v_sum[0])
         balances.append((d_feedback, current * (t1 - t0) + c_node * (v_node[1] - v_node[0])))
     if slopes:
-        slope = float(np.median(slopes))
+        feedback, charging = np.array(slopes).T
+        slope = float(np.median(feedback))
         if slope <= 0:
             raise MeasurementError(f"out falls between injections (slope {slope:.3g} V/s): "
                                    "wrong current sign or swapped signals")
-        return current / slope
+        cf = float(np.median(charging / feedback))
+        if not cf > 0:
+            raise MeasurementError(f"Cf of {cf:.3g} F from the quiet stretches: "
+                                   "wrong current sign or swapped signals")
+        return cf
     if not balances:
         raise MeasurementError("no stretch between injections to take Cf from")
     # least squares over every stretch, so that a stretch where out - sum hardly moves

@@ -3,10 +3,10 @@ hyalinecharge convert: 0.5 uA, then a step to 4 uA, sequencer co-simulated
 .include ../cells/hc_cfc.spice
 
 .param code=16
-.param i_low=0.5u i_high=4u t_step=29.5u t_stop=37u
-* 0.5 uA holds ten counts after the 24-clock reset at cap wcs. 4 uA costs about 28 CPU-s a
-* microsecond against 3 at 0.5 uA, so its window (1 us after the step to t_stop) is kept to
-* the 20 counts that the measurement takes at 1.12 pC, the row's top: 23 at that charge.
+.param i_low=0.5u i_high=4u t_step=29.5u t_stop=42.5u
+* 0.5 uA holds ten counts after the 24-clock reset at cap wcs, and the 4 uA window (1 us
+* after the step to t_stop) the 40 that the measurement takes up to 1.12 pC, the top of
+* count_every_corner.
 .param csrc=65p
 .param t_release=1u
 .csparam t_stop={t_stop}

@@ -3,9 +3,11 @@ hyalinecharge powerup: 10 us vdda ramp with Cs at 0 V and 4 uA, then counts afte
 .include ../cells/hc_cfc.spice
 
 .param code=16
-.param i_low=0.5u i_high=4u t_step=20.2u t_stop=27.7u
+.param i_in=4u
 .param csrc=65p
-.param t_release=12u t_ramp=10u
+* Integrate begins about 14.6 us in, after the 24-clock hold. The 12.9 us from there to t_stop
+* hold the 40 counts that the measurement takes at 1.12 pC, the top of powerup_count.
+.param t_release=12u t_ramp=10u t_stop=27.5u
 .csparam t_stop={t_stop}
 
 * supplies and references
@@ -25,9 +27,8 @@ Vvth vth_s 0 2.0
 Rvth vth_s vth 50
 Cvth vth 0 100n
 
-* The chamber draws 4 uA through the ramp and the reset, then 0.5 uA for two counts, which
-* give Cf, then 4 uA again for 7.5 us, at least 20 counts up to 1.12 pC.
-Iin iin 0 pwl(0 {i_high} {t_release + 1.8u} {i_high} {t_release + 1.81u} {i_low} {t_step} {i_low} {t_step + 10n} {i_high})
+* chamber: 4 uA out of iin from the start, through the ramp, the reset and the counts
+Iin iin 0 {i_in}
 Csrc iin 0 {csrc}
 
 * The clock is an input of the logic alone, so it stays digital up to the sequencer and
@@ -97,8 +98,10 @@ set xtrtol=2
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
 option method=gear
-save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
-tran 1n $&t_stop 0 5n uic
-wrdata powerup.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
+save v(inj_q) v(en_q) v(iin) v(xdut.out) v(xdut.xcore.sum)
+* Steps of at most 2 ns. With 5 ns the 9 pF run stalled at 24.149 us ("timestep too small",
+* node vdda), where a 5 ns step ran into the comparator's latch flip as out passed 2.02 V.
+tran 1n $&t_stop 0 2n uic
+wrdata powerup.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(iin) v(en_q)
 .endc
 .end

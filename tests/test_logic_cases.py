@@ -58,8 +58,8 @@ def test_output_that_is_not_whole_gives_no_figure(text, message):
 def test_parameters_of_the_typical_corner():
     values = logic_cases.read_parameters(PARAMETERS)
     assert set(values) == set(logic_cases.KEYS)
-    assert values["cf"] == pytest.approx(2.0032e-12)
-    assert values["q_bit4"] == pytest.approx(1.64402e-13)
+    assert values["cf"] == pytest.approx(2.0032e-12, abs=0)
+    assert values["q_bit4"] == pytest.approx(1.64402e-13, abs=0)
 
 
 @pytest.mark.parametrize("edit, message", [

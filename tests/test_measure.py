@@ -56,8 +56,8 @@ def test_deck_window_at_the_ends_of_the_row(tmp_path, charge):
     figures = convert.analyse(write(tmp_path, data), params)
     assert figures["n4"] >= convert.MIN_COUNTS_HIGH
     assert figures["n05"] >= convert.MIN_COUNTS_LOW
-    assert figures["q4_pc"] * 1e-12 == pytest.approx(charge, rel=1e-3)
-    assert figures["q05_pc"] * 1e-12 == pytest.approx(charge, rel=1e-3)
+    assert figures["q4_pc"] * 1e-12 == pytest.approx(charge, rel=1e-3, abs=0)
+    assert figures["q05_pc"] * 1e-12 == pytest.approx(charge, rel=1e-3, abs=0)
 
 
 def test_one_injection_per_crossing_at_low_current(tmp_path):
@@ -73,12 +73,12 @@ def test_cf_from_quiet_stretches_not_from_settling_tails():
     trace = as_trace(make(1e-12, gbw=45e6))
     edges = rising_edges(trace.time, trace.inj, 0.6)
     low = edges[(edges > 3e-6) & (edges < STEP)]
-    assert feedback_capacitance(trace, low, 0.5e-6, C_NODE) == pytest.approx(2e-12, rel=0.01)
+    assert feedback_capacitance(trace, low, 0.5e-6, C_NODE) * 1e12 == pytest.approx(2.0, rel=0.01)
     high = edges[edges > STEP + 1e-6]
     window = (trace.time > high[3] + 150e-9) & (trace.time < high[4] - 50e-9)
     slope = np.polyfit(trace.time[window], (trace.out - trace.sum)[window], 1)[0]
     assert abs(4e-6 / slope / 2e-12 - 1) > 0.2
-    assert feedback_capacitance(trace, high, 4e-6, C_NODE) == pytest.approx(2e-12, rel=0.01)
+    assert feedback_capacitance(trace, high, 4e-6, C_NODE) * 1e12 == pytest.approx(2.0, rel=0.01)
 
 
 @pytest.mark.parametrize("current", [1e-6, 1.5e-6, 2.25e-6, 4e-6])
@@ -87,7 +87,8 @@ def test_cf_at_any_current(current):
     trace = as_trace(data)
     edges = rising_edges(trace.time, trace.inj, 0.6)
     edges = edges[edges > 4e-6]
-    assert feedback_capacitance(trace, edges, current, C_NODE) == pytest.approx(2e-12, rel=0.01)
+    cf = feedback_capacitance(trace, edges, current, C_NODE)
+    assert cf * 1e12 == pytest.approx(2.0, rel=0.01)
 
 
 @pytest.mark.parametrize("current", [1e-6, 4e-6])
@@ -98,8 +99,32 @@ def test_cf_with_the_source_behind_the_input_switch(current):
     edges = rising_edges(data["time"], data["inj"], 0.6)
     edges = edges[edges > 5e-6]
     with_iin = Trace(data["time"], data["inj"], data["out"], data["sum"], data["iin"])
-    assert feedback_capacitance(with_iin, edges, current, C_NODE) == pytest.approx(2e-12, rel=0.01)
+    cf = feedback_capacitance(with_iin, edges, current, C_NODE)
+    assert cf * 1e12 == pytest.approx(2.0, rel=0.01)
     assert abs(feedback_capacitance(as_trace(data), edges, current, C_NODE) / 2e-12 - 1) > 0.03
+
+
+@pytest.mark.parametrize("r_sin", [3.5e3, 15e3])
+def test_cf_while_the_source_still_settles(tmp_path, r_sin):
+    # At 0.5 uA the quiet stretch starts 1 us after an injection, where Cs behind Sin still
+    # moves iin by some 3 % of the current (6 % at 15 kohm). The slope of out - sum alone
+    # read Cf 3.3 to 6.6 % high on these traces.
+    data = synthetic.run(1.003e-12, [(0, 0.5e-6), (STEP, 4e-6)], r_sin=r_sin, c_sum=0.1e-12)
+    trace = Trace(data["time"], data["inj"], data["out"], data["sum"], data["iin"])
+    edges = rising_edges(trace.time, trace.inj, 0.6)
+    edges = edges[(edges > 3e-6) & (edges < STEP)]
+    quiet = (trace.time > edges[1] + 1e-6) & (trace.time < edges[2] - 50e-9)
+    tail = np.polyfit(trace.time[quiet], trace.iin[quiet], 1)[0]
+    assert abs(C_NODE * tail) > 0.02 * 0.5e-6
+    slope = np.polyfit(trace.time[quiet], (trace.out - trace.sum)[quiet], 1)[0]
+    assert abs(0.5e-6 / slope / 2e-12 - 1) > 0.02
+
+    cf = feedback_capacitance(trace, edges, 0.5e-6, C_NODE)
+    assert cf * 1e12 == pytest.approx(2.0, rel=2e-3)
+    figures = convert.analyse(write(tmp_path, data), PARAMS)
+    assert figures["cf_pf"] == pytest.approx(2.0, rel=2e-3)
+    assert figures["q05_pc"] == pytest.approx(1.003, rel=1e-3)
+    assert figures["q4_pc"] == pytest.approx(1.003, rel=1e-3)
 
 
 def test_charge_with_the_source_behind_the_input_switch(tmp_path):
@@ -233,10 +258,10 @@ def test_step_error_sign():
 
 
 def test_spice_numbers_and_params(tmp_path):
-    assert number("0.5u") == pytest.approx(0.5e-6)
-    assert number("65p") == pytest.approx(65e-12)
+    assert number("0.5u") == pytest.approx(0.5e-6, abs=0)
+    assert number("65p") == pytest.approx(65e-12, abs=0)
     assert number("1meg") == pytest.approx(1e6)
-    assert number("2.5e-6") == pytest.approx(2.5e-6)
+    assert number("2.5e-6") == pytest.approx(2.5e-6, abs=0)
     with pytest.raises(ValueError):
         number("abc")
     deck = tmp_path / "d.sp"

@@ -181,7 +181,7 @@ def test_written_parameters_read_back(harness, tmp_path):
     values = read(PARAMETERS)
     path = tmp_path / "written.params"
     model_bench.write_parameters(path, values, "written by the test")
-    assert read(path) == pytest.approx(values, rel=1e-9)
+    assert read(path) == pytest.approx(values, rel=1e-9, abs=0)
     assert counts(harness, path, 1e-9, 0.01)["n_counts_1"] == \
         counts(harness, PARAMETERS, 1e-9, 0.01)["n_counts_1"]
 
