@@ -271,6 +271,17 @@ an injection (at most 26.0 ns against 85 ns), the shifters' edges (at most 1.79 
 injected charge at code 16 (0.904 to 1.097 pC, following the cap corner alone) were inside
 their targets at every crossing.
 
+Once the core was drawn, the loop and sw_settle rows of signoff/crossed.toml still
+simulated hc_core's schematic, which lost its estimated wire loads when it was drawn. The
+configuration now gives hc_core its layout, so loop runs the extracted core, and
+tb/sw_settle.sp drives the extracted core through its reset hold (the OTA a follower of vcm
+through the T-switch, biased by hc_bias and loaded by the comparator) instead of hc_sw
+with an ideal summing node. On the extracted core (`signoff sim signoff/crossed.toml
+sw_settle loop`, the 13 corners) Sp leaves 24.9 % of the hold at ss, 55 C, 3.0 V, the same
+1.80 us as the schematic, and up to 73.0 % elsewhere, and the loop's phase margin is 108.6
+to 130.9 deg. The OTA's own block benches (ota_ac, bias_ota_ac) and those of the switches
+and the array keep the schematics, without wire loads.
+
 Converter
 ---------
 
@@ -557,17 +568,127 @@ Counts at 4 uA, fingers of the drawn OTA, and the charge floor (tried, not kept)
    ngspice runs repeat exactly, and keeps only the limit of four simulations at once in
    .ci/run. Left for later, in this order: the wide fingers (20 % fewer device
    evaluations) with the stall of sample 6 found and mended; 40 counts at 4 uA; a supply
-   ramp at the start if the first time point fails again.
+   ramp at the start if the first time point fails again. All three were taken up later
+   (the notes below).
 
 Reset held at 4 uA
    `make reset-hold` holds reset for 100 us with 4 uA and 9 pF on iin, then releases it
-   (tb/reset_hold.sp, typical, extracted core, the deck of this version, 7.3 CPU-minutes).
-   Sp held iin at 1.4915 V through the reset, 8.5 mV below vcm, so nothing went to the
-   substrate. Counted from the moment integrate began, with the state taken as reset should
-   leave it, 51 counts gave 1.0096 pC each (bound 0.33 %), against 1.0105 pC at 4 uA in
-   the convert run at typical; the first count came 4 clocks after integrate began and out
-   peaked at 2.48 V. The power-up case with Cs at 0 V gave 1.0098 pC at 9 pF and 1.0093 pC
-   at 65 pF (`signoff sim ... powerup --corner typical`, extracted core, this version).
+   (tb/reset_hold.sp, typical, extracted core). Sp held iin at 1.4915 V through the reset,
+   8.5 mV below vcm, so nothing went to the substrate. Counted from the moment integrate
+   began, with the state taken as reset should leave it (next notes), 51 counts gave
+   1.0117 pC each (bound 0.31 %), against 1.0105 pC at 4 uA in the convert run at
+   typical. Cs stood 3.9 mV above its integrate level at the release, which it handed to
+   the chamber uncounted (35 fC at 9 pF). The first count came 4 clocks after integrate
+   began and out peaked at 2.49 V (`make reset-hold`, the decks and core of this version).
+   With iin taken at vcm at the start, as before, the figure read 1.0096 pC.
+
+Forty counts at 4 uA
+   The measurement takes 40 counts at 4 uA, as the specification's measurement does, and
+   convert ends at 42.5 us: 40 counts fit in the 12 us after 30.5 us at 1.12 pC, and the
+   unit test of the deck's own timing passes at 0.88, 1.0 and 1.12 pC. The trim bench's
+   final run uses the same deck. With the OTA's narrow fingers of the version before and
+   5 ns steps, every run finished in one attempt (`signoff sim`, extracted core): convert
+   at typical (1.0058 and 1.0105 pC, 47 counts at 4 uA), slow_cold (1.0953 and 1.1008 pC,
+   42 counts) and fast_hot (0.9166 and 0.9204 pC, 51 counts), the eight mismatch samples
+   at typical (q_step_pct 0.44 to 0.49 %, 46 or 47 counts), the trim bench at the three
+   corners (codes 15, 7 and 25, 47 counts in each final run), and convert at fast_hot with
+   2.25 uA before the step (0.9186 and 0.9204 pC). The charges equal those of the 20-count
+   runs within 0.01 %, as the cut had found. A typical run took 237 CPU-s against 164 CPU-s
+   for the 37 us run beside it, 45 % more, which the wide fingers (next note) win back.
+
+Wide fingers of the drawn OTA, and the step cap at the comparator's flip
+   The OTA's fingers are as wide as matching allows again (the note on counts at 4 uA and
+   fingers above): 47 transistors in the extracted core instead of 134, and both supplies
+   rise from 0 V in 100 ns at the start of convert and reset_hold. signoff/hc_core.toml
+   passed with no DRC error, an LVS match, and 7.39 fA at fast_hot and 8.30 fA at
+   slow_cold taken to 55 C.
+
+   With 5 ns steps, mismatch sample 6 of the convert bench at typical stalled at 35.716 us
+   ("timestep too small", trouble with node vdda), as in the whole CI run of ab76184, and
+   again at the same point when run with more nodes saved. Nothing digital moved there,
+   and vdda stood at 3.2999 V. out was rising through 2.009 V towards the comparator's
+   upper trip point (about 2.020 V), 22 ns after the comparator had fallen, when the dip
+   after an injection reached 1.984 V, just under its lower trip. Every earlier rise in
+   the run came at least 45 ns after a fall. Inside the comparator one node of the
+   cross-coupled pair fell almost linearly at 32 mV/ns, so the truncation-error test let
+   the steps grow to the cap (0.45 ns up to 5 ns over the last ten steps), and the failed
+   5 ns step began with the pair 0.25 V from balance. The 17 earlier upward flips of the
+   run reached that point with steps of 0.2 to 2 ns, or took 5 ns steps that began 0.29 V
+   or more away. The step ended inside the pair's regeneration, Newton failed there, and
+   no shorter retry converged: the stall of the 3.87 ns step above.
+
+   Run again from its deck, sample 6 finished with caps of 4, 2.5 and 2 ns. The converter
+   decks (convert, powerup and reset_hold, and the trim bench, which runs convert's control
+   block) cap their steps at 2 ns, about half the shortest step on record that failed at a
+   flip. Side by side at typical, sample 7 took 187.9 CPU-s at 5 ns, 189.8 at 4 ns and
+   213.7 at 2 ns, with the same charge per count to five digits, and the nominal 40-count
+   run took 261.2 CPU-s with the narrow fingers at 5 ns and 223.8 with the wide fingers at
+   2 ns (q05 1.00573 and 1.00568 pC, q4 1.01054 and 1.0105 pC). With the wide fingers and
+   the 2 ns cap the eight samples (q_step_pct 0.46 to 0.49 %), slow_cold, fast_hot, the
+   trim bench at the three corners and reset_hold (1.0096 pC with iin taken at vcm at the
+   start, as the design notes had it before) all finished. The cap makes such a stall
+   unlikely but does not exclude it: at chgtol 1e-13, runs stalled even with 2 ns.
+
+   inj_code, with its 5 ns cap, then stopped at typical with the wide fingers at
+   2.6041 us ("timestep too small", node vdda), at the plate step of the code-16 cycle:
+   plate_on rising, the bit-4 and base plate drivers switching, on steps of 0.12 to
+   0.3 ns, so the cap was not what let the failing step grow. With a 2 ns cap, as in the
+   converter decks, it finished in 7.4 against 5.5 CPU-s, with each weight within 0.02 %
+   of the figures that the 5 ns run had printed before it stopped (84.407 against 84.393
+   units for the base). The cap changes the step history before the plate step rather
+   than the step that failed, so this mend is weaker than the one at the comparator's
+   flip; the cause inside the plate drivers' switching was not isolated further.
+
+Cf while Cs still settles
+   At 0.5 uA, Cf was I over the slope of out - sum in stretches that start 1 us after an
+   injection. Cs sits behind Sin, so iin still moves there, and Cf read 2.0407 against
+   2.0035 pF at typical, 2.2667 against 2.2025 pF at slow_cold and 1.8276 against
+   1.8043 pF at fast_hot (the convert traces above). Each stretch now gives
+   Cf = (I + C_node d(iin)/dt) / d(out - sum)/dt, and we take the median. q05 and q4
+   moved by 0.01 % at most. The powerup runs, which take Cf from the charge balance at
+   4 uA, give 2.003 pF at typical, which agrees. The model bench takes Cf from the same
+   function.
+
+The power-up case counted from the release
+   powerup measured 4 uA from 6.5 us after integrate began, with both ends corrected by
+   the integrator's state, so a charge that Cs dumped at the release was made up before
+   the window opened: a synthetic trace with Cs 50 mV short at 65 pF (3.25 pC) read
+   1.000 pC. The chamber now draws 4 uA throughout, and the count runs from in_en rising
+   to the last injection before t_stop (27.5 us, 12.9 us of integrate, at least 40 counts
+   up to 1.12 pC). reset_hold shares the measurement (hyalinecharge/release.py).
+
+   At the start, out and sum are taken at vcm and iin where integrate holds it. The
+   chamber holds iin 8.3 mV below vcm through Sp in reset and, on average, 12.3 mV below
+   sum through Sin in integrate, and only the difference moves charge when Sin closes.
+   Taken at vcm, iin read 0.9969 pC at 65 pF, since the static offset counted as a dump.
+   The offset is the mean of iin - sum over the window's second half, and its drift
+   between the two quarters of that half goes into the bound. A dump leaves the bound
+   above about 0.16 pC at 9 pF and 0.24 pC at 65 pF (tests/test_release.py).
+
+   At typical (`signoff sim ... powerup --corner typical`, extracted core) the runs give
+   1.0091 pC at 9 pF and 1.0132 pC at 65 pF, 49 counts each, bounds 0.36 and 0.32 %, with
+   iin 4.0 mV above its integrate level at the release (0.26 pC at 65 pF). With 5 ns
+   steps the 9 pF run stopped at 24.149 us ("timestep too small", node vdda), where a
+   step ran into the comparator's flip as out passed 2.02 V: the stall of the mismatch
+   samples in an earlier note. The deck caps its steps at 2 ns, half the 4 ns that failed
+   there before, and 65 pF gave 1.01319 pC at 5 ns and 1.01324 pC at 2 ns. A time mark on
+   out just below the comparator's threshold also passed at 9 pF, but the solver was back
+   at 5 ns steps before the flip, so it was not kept.
+
+Trim runs
+   The trim measures code 16, predicts the code and measures it, then the neighbour
+   toward the remaining error. The neighbour is now left out where, with each of the two
+   measurements 0.25 % off in the worst direction (the unit test's errors), it could not
+   come closer to 1 pC than the predicted code. In the runs above slow_cold (code 7 at
+   0.99891 pC) and fast_hot (code 25 at 1.00110 pC) took two trim runs instead of three,
+   and typical (code 15, whose neighbour is code 16) took two as before. The codes are
+   those of the runs before.
+
+Unit tests with an absolute floor
+   pytest.approx keeps its default absolute tolerance of 1e-12 when only rel is given,
+   so every comparison of a charge or capacitance in farads or coulombs passed anything
+   within 1 pF or 1 pC. Those comparisons now set abs=0 or compare in pF and pC; every
+   test still passed.
 
 Model and logic
 ---------------

@@ -205,8 +205,8 @@ is covered when its part is built.
      - serious
      - 40 counts at 4 uA in every bench that measures there: convert ends at 42.5 us, the
        trim bench's final run uses that deck, and powerup counts at least 40 from the end
-       of the reset hold. The powerup deck's steps are capped at 2 ns, where a 5 ns step
-       into the comparator's flip stalled its 9 pF run.
+       of the reset hold. The converter decks cap their steps at 2 ns, where a 5 ns step
+       into the comparator's flip stalled a mismatch sample and the 9 pF powerup run.
      - The convert and trim runs of a whole CI run, each with at least 40 counts at 4 uA;
        the unit tests of the convert and powerup decks' own timing at 0.88, 1.0 and
        1.12 pC.

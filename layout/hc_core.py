@@ -232,12 +232,18 @@ class Group:
         left = min([x0 - 0.8] + [c - 0.6 for c in cols.values()])
         right = max([x0 + body + 0.2] + [c + 0.6 for c in cols.values()])
         self.extent = [left, y0, right, y0]
-        device_box = [1e9, 1e9, -1e9, -1e9]
+        row_boxes = []
         if self.taps:
             y += 0.2
             self.tap_row(left, right, y, self.taps)
             y += 1.0 + 1.2
-        for row in self.rows:
+        for index, row in enumerate(self.rows):
+            if self.taps and index > 0:
+                # a tap row between rows too: with wide fingers no P+ in the well may lie
+                # more than 20 um from a well tie (latch-up rule LU.a)
+                y += 1.0
+                self.tap_row(left, right, y, self.taps)
+                y += 1.0 + 1.2
             below = self.ordered(u.nets[t] for u in row for t in ("a", "g") if self.side_of(u, t) == "a")
             above = self.ordered(u.nets[t] for u in row for t in ("b", "g") if self.side_of(u, t) == "b")
             rails_below = {net: y + 0.3 + PITCH * (len(below) - 1 - k) for k, net in enumerate(below)}
@@ -247,12 +253,14 @@ class Group:
             base = y + max(u.below for u in row)
             x = x0
             terminals = []
+            row_box = [1e9, 1e9, -1e9, -1e9]
             for unit in row:
                 points = unit.draw(x + unit.left, base)
                 terminals.append((unit, points))
-                device_box = [min(device_box[0], x + unit.left + GATE_X - 0.25), min(device_box[1], base - unit.below),
-                              max(device_box[2], x + unit.left + unit.xa), max(device_box[3], base + unit.wf + unit.above)]
+                row_box = [min(row_box[0], x + unit.left + GATE_X - 0.25), min(row_box[1], base - unit.below),
+                           max(row_box[2], x + unit.left + unit.xa), max(row_box[3], base + unit.wf + unit.above)]
                 x += unit.width + self.gap
+            row_boxes.append(row_box)
             y = base + max(u.wf + u.above for u in row) + 0.5
             if self.ring:
                 y += 1.4
@@ -269,6 +277,8 @@ class Group:
             self.tap_row(left, right, y, self.taps)
             y += 1.0 + 0.2
         self.extent[3] = y
+        device_box = [min(b[0] for b in row_boxes), min(b[1] for b in row_boxes),
+                      max(b[2] for b in row_boxes), max(b[3] for b in row_boxes)]
         self.device_box = device_box
 
         # rails, merged per channel, and the columns that join them
@@ -289,7 +299,7 @@ class Group:
         for net, xc in cols.items():
             ys = list(self.rails.get(net, {}))
             if self.taps and self.taps[1] == net:
-                ys += [self.tap_y[0], self.tap_y[1]]
+                ys += self.tap_y
             self.cols[net] = (xc, min(ys), max(ys))
             d.vwire("Metal3", xc, min(ys), max(ys))
             if self.taps and self.taps[1] == net:
@@ -300,7 +310,8 @@ class Group:
         bx0, by0, bx1, by1 = device_box
         d.box("ThickGateOx", bx0 - 0.4, by0 - 0.4, bx1 + 0.4, by1 + 0.4)
         if any(u.pmos for row in self.rows for u in row):
-            d.box("pSD", bx0 - 0.2, by0 - 0.2, bx1 + 0.2, by1 + 0.2)
+            for rx0, ry0, rx1, ry1 in row_boxes:
+                d.box("pSD", rx0 - 0.2, ry0 - 0.2, rx1 + 0.2, ry1 + 0.2)
             d.box("NWell", left - 1.3, y0 - 1.3, right + 1.3, y + 1.3)
         if self.ring:
             self.guard_ring(bx0 - 1.5, by0 - 1.5, bx1 + 1.5, by1 + 1.5)
@@ -585,7 +596,7 @@ def main():
         drop(net, xc, lo)
 
     # nMOS mirror, common centroid, and the second stage
-    mirror = cross(device("XM3", 2), device("XM4", 2))
+    mirror = cross(device("XM3", 1), device("XM4", 1))
     nmos = Group(d, mirror + rows_of(device("XM6", 8), 4), columns=["vss", "d1", "d2", "ota_out"],
                  side="right", taps=("ptap1", "vss"))
     n_extent = nmos.draw(pair_extent[2] + 6.0, 0.0)

@@ -8,14 +8,14 @@ hyalinecharge convert: 0.5 uA, then a step to 4 uA, sequencer co-simulated
 * after the step to t_stop) the 40 that the measurement takes up to 1.12 pC, the top of
 * count_every_corner.
 .param csrc=65p
-.param t_release=1u
+.param t_release=1u t_on=100n
 .csparam t_stop={t_stop}
 
 * supplies and references
-Vdda vdda_s 0 {vdd}
+Vdda vdda_s 0 pwl(0 0 {t_on} {vdd})
 Rdda vdda_s vdda 0.2
 Cdda vdda 0 100n
-Vddd vddd_s 0 {vddd}
+Vddd vddd_s 0 pwl(0 0 {t_on} {vddd})
 Rddd vddd_s vddd 0.2
 Cddd vddd 0 100n
 Vvcm vcm_s 0 1.5
@@ -55,10 +55,10 @@ Vt2 trim2 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
 Vt3 trim3 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
 Vt4 trim4 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
 
-* Sequencer, co-simulated in Icarus. Its outputs leave 5 ns after the clock edge, one
-* maximum step. ngspice runs Icarus only up to accepted time points, and an output that
-* lies further back than the delay makes it cut the accepted step short, which can take
-* the solver back behind Icarus ("time reversal").
+* Sequencer, co-simulated in Icarus. Its outputs leave 5 ns after the clock edge, longer
+* than the longest step. ngspice runs Icarus only up to accepted time points, and an
+* output that lies further back than the delay makes it cut the accepted step short,
+* which can take the solver back behind Icarus ("time reversal").
 aadc [rst_n isolate comp_l] [d_rst_n d_isolate d_comp] adc_in
 .model adc_in adc_bridge(in_low={vddd / 2} in_high={vddd / 2})
 aseq [d_clk d_rst_n d_isolate d_comp] [d_rst d_in_en d_inj d_count d_overload d_restart] sequencer
@@ -83,9 +83,12 @@ Xbinj inj inj_q vddd 0 sg13g2_buf_1
 Xbcmp comp_l comp vddd 0 sg13g2_buf_1
 
 * The co-simulated sequencer has no outputs at a DC operating point, which leaves the summing
-* node floating there, so the run starts at power-on instead: supplies, references and the
-* chamber's capacitance charged, every node inside the converter at 0 V.
-.ic v(vdda)={vdd} v(vddd)={vddd} v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
+* node floating there, so the run starts at power-on instead: references and the chamber's
+* capacitance charged, every node inside the converter at 0 V, and both supplies rising
+* from 0 V in t_on. Stepped on at once, the supplies met a converter still at 0 V, and the
+* first time point failed in some runs and not in others as the first step changed
+* (design notes).
+.ic v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
 
 * converter
 Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd 0 hc_cfc
@@ -100,9 +103,17 @@ set xtrtol=2
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
+* The default chgtol (1e-14). At 1e-13 a convert run took 43 % less CPU with the same
+* charge per count, but runs stalled ("timestep too small") at edges and at the
+* comparator's flip, with any step cap from 5 to 2 ns (design notes).
 option method=gear
+* Steps of 2 ns at most. The comparator's inner nodes move almost linearly up to its flip,
+* so the truncation-error test gives no warning, and a step that ran deep into the flip
+* failed Newton with no shorter retry converging: a mismatch sample stalled on a 5 ns step
+* that began 0.25 V before the cross-coupled pair balanced, another run on one of 3.87 ns
+* (design notes).
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
-tran 1n $&t_stop 0 5n uic
+tran 1n $&t_stop 0 2n uic
 wrdata convert.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
 .endc
 .end

@@ -81,7 +81,11 @@ Rt4 t4_s t4 1k
 .control
 set num_threads=1
 save qm s2 lm
-tran 1n 3.3u 0 5n uic
+* Steps of 2 ns at most, as in the converter decks. With 5 ns and the drawn OTA's wide
+* fingers the run stopped at the plate step of the code-16 cycle (2.6041 us, "timestep too
+* small", node vdda) on steps of 0.12 to 0.3 ns; with 2 ns it finished, each weight within
+* 0.02 % of the 5 ns run (design notes).
+tran 1n 3.3u 0 2n uic
 
 * charge returned to sum in each cycle, from 40 ns before its injection to the next cycle
 meas tran m0 find v(qm) at=560n

@@ -6,14 +6,14 @@ hyalinecharge reset_hold: reset held 100 us at 4 uA with 9 pF, then released
 .param i_in=4u
 .param csrc=9p
 * 100 us of reset, the 24-clock hold, then about 50 counts
-.param t_release=100u t_stop=116u
+.param t_release=100u t_stop=116u t_on=100n
 .csparam t_stop={t_stop}
 
 * supplies and references
-Vdda vdda_s 0 {vdd}
+Vdda vdda_s 0 pwl(0 0 {t_on} {vdd})
 Rdda vdda_s vdda 0.2
 Cdda vdda 0 100n
-Vddd vddd_s 0 {vddd}
+Vddd vddd_s 0 pwl(0 0 {t_on} {vddd})
 Rddd vddd_s vddd 0.2
 Cddd vddd 0 100n
 Vvcm vcm_s 0 1.5
@@ -53,10 +53,10 @@ Vt2 trim2 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
 Vt3 trim3 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
 Vt4 trim4 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
 
-* Sequencer, co-simulated in Icarus. Its outputs leave 5 ns after the clock edge, one
-* maximum step. ngspice runs Icarus only up to accepted time points, and an output that
-* lies further back than the delay makes it cut the accepted step short, which can take
-* the solver back behind Icarus ("time reversal").
+* Sequencer, co-simulated in Icarus. Its outputs leave 5 ns after the clock edge, longer
+* than the longest step. ngspice runs Icarus only up to accepted time points, and an
+* output that lies further back than the delay makes it cut the accepted step short,
+* which can take the solver back behind Icarus ("time reversal").
 aadc [rst_n isolate comp_l] [d_rst_n d_isolate d_comp] adc_in
 .model adc_in adc_bridge(in_low={vddd / 2} in_high={vddd / 2})
 aseq [d_clk d_rst_n d_isolate d_comp] [d_rst d_in_en d_inj d_count d_overload d_restart] sequencer
@@ -81,9 +81,12 @@ Xbinj inj inj_q vddd 0 sg13g2_buf_1
 Xbcmp comp_l comp vddd 0 sg13g2_buf_1
 
 * The co-simulated sequencer has no outputs at a DC operating point, which leaves the summing
-* node floating there, so the run starts at power-on instead: supplies, references and the
-* chamber's capacitance charged, every node inside the converter at 0 V.
-.ic v(vdda)={vdd} v(vddd)={vddd} v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
+* node floating there, so the run starts at power-on instead: references and the chamber's
+* capacitance charged, every node inside the converter at 0 V, and both supplies rising
+* from 0 V in t_on. Stepped on at once, the supplies met a converter still at 0 V, and the
+* first time point failed in some runs and not in others as the first step changed
+* (design notes).
+.ic v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=1.5
 
 * converter
 Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd 0 hc_cfc
@@ -98,9 +101,17 @@ set xtrtol=2
 * Gear, since the PSP gate-resistance node of each hv device is far stiffer than any step,
 * and trapezoidal integration leaves an undamped error there after a fast gate edge. It
 * stalled ("timestep too small") where the kit buffers switch the up-shifters.
+* The default chgtol (1e-14). At 1e-13 a convert run took 43 % less CPU with the same
+* charge per count, but runs stalled ("timestep too small") at edges and at the
+* comparator's flip, with any step cap from 5 to 2 ns (design notes).
 option method=gear
+* Steps of 2 ns at most. The comparator's inner nodes move almost linearly up to its flip,
+* so the truncation-error test gives no warning, and a step that ran deep into the flip
+* failed Newton with no shorter retry converging: a mismatch sample stalled on a 5 ns step
+* that began 0.25 V before the cross-coupled pair balanced, another run on one of 3.87 ns
+* (design notes).
 save v(inj_q) v(en_q) v(iin) v(xdut.out) v(xdut.xcore.sum)
-tran 1n $&t_stop 0 5n uic
+tran 1n $&t_stop 0 2n uic
 wrdata release.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(iin) v(en_q)
 .endc
 .end
