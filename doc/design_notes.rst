@@ -139,9 +139,12 @@ gate routed below. Every diffusion on sum and iin is the kit's default for its w
 0.34 um2 a side, S2's shared drain 0.19 um2, the T-switch 0.17 um2, Sp's shared drain
 0.285 um2), so the extracted leakage equals the schematic's to four digits: 7.3911 fA at
 fast_hot and 8.3031 fA at slow_cold taken to 55 C (`signoff run signoff/hc_core.toml`).
-sum carries 36.5 fF of wiring against the 30 fF estimated before, under 0.05 fF of it to
+sum carried 36.5 fF of wiring against the 30 fF estimated before, under 0.05 fF of it to
 the switch gates and none to the left plates. Its longest part is a 42 um Metal4 run to the
-input pair, because Cf sits between the switches and the OTA.
+input pair, because Cf sits between the switches and the OTA. The OTA is now drawn with few
+wide fingers (the notes on counts at 4 uA and fingers below): 47 transistors in the
+extracted core instead of 134, with a well tie row between the rows of each group, and the
+Cw lines on sum add up to 33.3 fF in the extraction of the whole CI run of commit fa67b1b.
 
 On the way to zero DRC errors: Metal3 spacing from a wire drawn on the wrong side of its
 anchor, pSD spacing at the guard ring's corners, minimum metal area at via stacks, TopVia1
@@ -815,20 +818,19 @@ Replayed comparator
 CPU time of the benches
 -----------------------
 
-The last whole CI run (commit bf54c94, .ci/run in a fresh clone with an empty HOME and
+The last whole CI run (commit fa67b1b, .ci/run in a fresh clone with an empty HOME and
 ../shared beside it, exactly as CI runs it, at most four simulations at once on the eight
 cores of the development machine) was green: crossed, hc_core and hyalinecharge all SIGNOFF
-PASS, with the model, the logic bench, the reset test, the flow and the power bench with the
-window counter in it. It took 101.0 CPU-minutes (user 99.8 plus system 1.2, from `time`)
-and 28.1 minutes. The run of commit 66aa501 just before it, whose benches differ only in
-how the power bench's script imports its helpers, gave every figure the same and took 96.3
-CPU-minutes. The convert, trim and powerup figures equal those of the runs before to the
-last digit. The run before these, with less work (no model, logic or flow, and the
-sequencer alone at transistor level for power), took 134.0 CPU-minutes on the same machine
-on another day, and the same decks had taken 120.7 and 178.4 held to two cores with
-taskset: the machine's speed moves the whole by up to 1.5 times, which from 101 still stays
-within the 180 of CI. The table gives the last run; each run's time is the span of its run
-folder there, with at most four runs sharing the machine, which equals its CPU time.
+PASS (27 of 27 rows and 4 of 4 faults in hyalinecharge), with 40 counts at 4 uA in every
+convert and trim run, the powerup case counted from the release, the wide OTA fingers, the
+model, the logic bench, the reset test, the flow and the power bench. It took 80.9
+CPU-minutes (user 80.3 plus system 0.6, from `time`) and 22.3 minutes. Every convert and trim
+run finished in one attempt. The run of commit bf54c94 before it, with 20 counts at 4 uA,
+the narrow fingers and 5 ns steps, took 101.0 CPU-minutes on another day. The machine's
+speed has moved the same decks by up to 1.5 times between days (120.7 and 178.4
+CPU-minutes held to two cores), which from 81 still stays within the 180 of CI. The table
+gives the last run; each run's time is the span of its run folder there, with at most four
+runs sharing the machine, which equals its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -838,60 +840,61 @@ folder there, with at most four runs sharing the machine, which equals its CPU t
      - runs
      - CPU time of one run
    * - convert, each corner and mismatch sample
-     - 37 us, 0.5 uA then 4 uA
+     - 42.5 us, 0.5 uA then 4 uA
      - 11
-     - 3.0 to 4.1 min (38.3 min in all)
+     - 3.0 to 3.5 min (37.3 min in all)
    * - trim, each corner
-     - two or three runs of 16.6 us at 27 C, then the convert run at the corner
+     - two runs of 16.6 us at 27 C, then the convert run at the corner
      - 3
-     - 7.8 to 10.6 min (28.4 min in all)
+     - 5.7 to 6.1 min (17.5 min in all)
    * - model, each corner
      - block decks (inj_code twice, loop, leak, comparator, core_char, residual), a convert
        run of 26.5 us at 0.5 uA, the model's trim and sweeps in Verilator
      - 3
-     - 3.3 to 3.7 min (10.6 min in all)
+     - 2.3 to 2.6 min (7.4 min in all)
    * - powerup
-     - 27.7 us, 10 us ramp, then 4 uA, 0.5 uA and 4 uA, at 9 and 65 pF
+     - 27.5 us, 10 us ramp, 4 uA throughout, at 9 and 65 pF
      - 2
-     - 2.8 min each
+     - 2.4 and 2.7 min
    * - power
      - 6.2 us of the analog part at 4 uA, the logic in Icarus, then 6.5 clocks of the logic
        at transistor level (6,870 transistors)
      - 1
-     - 6.3 min
+     - 4.1 min
    * - flow
      - the OpenROAD flow of hc_logic on one core, and its timing at two corners
      - 1
-     - 5.5 min
+     - 4.4 min
    * - inj_code, each corner
      - one injection cycle for the base and each trim bit, extracted core
      - 3
-     - about 15 s each
+     - 9 to 11 s each
    * - logic
      - the Verilator bench around the model (build included), the reset test on the RTL and
        the gate-level netlist
      - 1
-     - about 20 s
+     - about 12 s
    * - loop, startup, leak
      - AC, 40 us of bias start-up, DC
      - 17
-     - under 10 s each
+     - under 3 s each
    * - the four faults of signoff/hyalinecharge.toml
      - startup, inj_code at three corners, the logic bench twice
      - 4
-     - 48 s in all (wall, runs side by side)
+     - 32 s in all (wall, runs side by side)
    * - signoff/crossed.toml, every bench at 13 corners
-     - AC, DC and short transients
+     - AC, DC and short transients, loop and sw_settle on the extracted core
      - 78
-     - about 1 minute in all
+     - about 2 minutes in all
    * - signoff/hc_core.toml
      - DRC, LVS, extraction, leak, the layout fault
      - 1
      - under 1 minute in all
 
-The convert transient still misses the plan's 3 minute target (3.0 to 4.1 minutes a run
-in the last CI run, 3.3 at typical; 2.8 to 4.5 in the run of 66aa501 and 4.6 to 8.2 in the
-one before, on a slower day of the machine). Each PSP evaluation costs about 10 us here, so the converter's
+The convert transient still misses the plan's 3 minute target (3.0 to 3.5 minutes a run
+in the last CI run, 3.3 at typical, for 42.5 us with 40 counts at 4 uA; 3.0 to 4.1 for the
+37 us run of bf54c94, 2.8 to 4.5 in the run of 66aa501 and 4.6 to 8.2 in the one before, on
+a slower day of the machine). Each PSP evaluation costs about 10 us here, so the converter's
 250 transistors cost about 4 ms an iteration, and an injection costs far more than the
 ramps between them: the 4 uA part takes about 28 CPU-s a microsecond against 3 at 0.5 uA. Attempts, in order: KLU (15 % faster with 0.5 ns steps,
 slower with larger ones, not kept); a 10 ns step cap (2.1 times faster, kept, later 5 ns
@@ -901,5 +904,8 @@ looser reltol (no gain); a digital clock into the co-simulated sequencer with 2 
 ramps (1.8 times faster, kept, once the boundary no longer stalled); xtrtol 3 (a further
 1.4 times, dropped for the comparator stalls) and xtrtol 2 (kept); 10 and 20 ns step caps
 (no gain); no kit buffers on static pins (14 %, kept); the 4 uA part cut from 13 to 7.5 us
-(about 35 %, kept). Measured on one thread with the machine otherwise idle, a typical run
-took 516.7 s before the digital clock and 254 s after it with xtrtol 3 (schematic core).
+(about 35 %, kept, and later taken back for the 40 counts that the specification's
+measurement takes, 45 % more); the OTA's wide fingers (14 % less with the 2 ns step cap
+that they needed, kept). Measured on one thread with the machine otherwise idle, a typical
+run took 516.7 s before the digital clock and 254 s after it with xtrtol 3 (schematic
+core).

@@ -176,18 +176,17 @@ is covered when its part is built.
        120 minutes once the extracted core, the model and the flow are added.
      - serious
      - A digital clock up to the co-simulated sequencer and a calmer boundary; no kit
-       buffers on static pins; the 4 uA part of the converter runs cut to 20 counts, since
-       the state-corrected estimate does not need more (the specification's measurement
-       says 40, listed on signoff/pending); the power bench at the default reltol; at most
-       four simulations at once in CI (design notes). Tried and not kept: chgtol 1e-13 (43 %
-       less CPU, but runs stalled) and the OTA drawn with wide fingers (47 transistors in
-       the extracted core instead of 134; a mismatch sample stalled). .ci/run prints its
-       own CPU time.
+       buffers on static pins; the power bench at the default reltol; the OTA drawn with
+       wide fingers (47 transistors in the extracted core instead of 134), with the
+       converter decks' steps capped at 2 ns, which mended the stall of a mismatch sample
+       at the comparator's flip; the trim's neighbour run only where it could win; at most
+       four simulations at once in CI (design notes). Tried and not kept: chgtol 1e-13
+       (43 % less CPU, but runs stalled). .ci/run prints its own CPU time.
      - The CPU time of each bench and of a whole CI run, in the design notes: the last
-       clean-clone run as CI runs it (four simulations at once) took 134.0 CPU-minutes and
-       38 minutes; the same decks took 121 and 178 CPU-minutes held to two cores, as the
-       machine ran slower in the second, and 180 with eight at once. 140 was met in two
-       runs of four, so it stays on signoff/pending.
+       clean-clone run as CI runs it (commit fa67b1b, four simulations at once, with 40
+       counts at 4 uA, the model, the logic bench and the flow) took 80.9 CPU-minutes and
+       22 minutes. Held to two cores, earlier versions took 121 and 178 CPU-minutes as the
+       machine's speed changed.
    * - L8
      - The 4 uA window ended at the trace's last point, so its truncation check could not
        fire, and a low current above about 0.9 uA gave no figure for want of a quiet
