@@ -54,10 +54,10 @@ Vt2 trim2 0 {vddd * (floor(code / 4) - 2 * floor(code / 8))}
 Vt3 trim3 0 {vddd * (floor(code / 8) - 2 * floor(code / 16))}
 Vt4 trim4 0 {vddd * (floor(code / 16) - 2 * floor(code / 32))}
 
-* Sequencer, co-simulated in Icarus. Its outputs leave 5 ns after the clock edge, one
-* maximum step. ngspice runs Icarus only up to accepted time points, and an output that
-* lies further back than the delay makes it cut the accepted step short, which can take
-* the solver back behind Icarus ("time reversal").
+* Sequencer, co-simulated in Icarus. Its outputs leave 5 ns after the clock edge, longer
+* than the longest step. ngspice runs Icarus only up to accepted time points, and an
+* output that lies further back than the delay makes it cut the accepted step short,
+* which can take the solver back behind Icarus ("time reversal").
 aadc [rst_n isolate comp_l] [d_rst_n d_isolate d_comp] adc_in
 .model adc_in adc_bridge(in_low={vddd / 2} in_high={vddd / 2})
 aseq [d_clk d_rst_n d_isolate d_comp] [d_rst d_in_en d_inj d_count d_overload d_restart] sequencer
