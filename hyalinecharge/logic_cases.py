@@ -111,14 +111,15 @@ def build(out, root=ROOT, parameters=None):
     return executable
 
 
-def parse(text):
-    """Failed checks in the bench's output; raises on output that is not whole."""
+def parse(text, cases=CASES, finish=FINISH):
+    """Failed checks in a bench's output; raises on output that is not whole. The bench must
+    end at its finish line and report on every one of its cases."""
     planned = None
     summary = {}
     passed = failed = 0
     reported = set()
     lines = text.splitlines()
-    if not lines or not FINISH.match(lines[-1]):
+    if not lines or not finish.match(lines[-1]):
         raise CaseError("the bench did not end at its $finish")
     for number, line in enumerate(lines[:-1], 1):
         check = CHECK.match(line)
@@ -154,7 +155,7 @@ def parse(text):
     if summary["checks"] > planned:
         raise CaseError(f"{summary['checks']} checks ran, more than the {planned} that the bench "
                         f"plans: its count is stale")
-    missing = [case for case in CASES if case not in reported]
+    missing = [case for case in cases if case not in reported]
     if missing:
         raise CaseError(f"no check of {', '.join(missing)}")
     return failed

@@ -10,7 +10,7 @@ module hc_logic_bench_tb;
     localparam real PI = 3.141592653589793;
     localparam real CLOCK = 100e-9;
     localparam logic [4:0] CODE = 5'd15;
-    localparam int CHECKS = 55;
+    localparam int CHECKS = 61;
     localparam int BUDGET_CLOCKS = 240000;
     localparam int RESET_CLOCKS = 4;
     // release synchroniser, the 24-clock hold and margin
@@ -72,17 +72,20 @@ module hc_logic_bench_tb;
 
     // What the logic did, sampled on the falling edge, where every output of the logic
     // is settled.
-    // a window result, with the clocks of its first and last count
+    // a window result, with the clocks of its first and last count, the count pulses seen
+    // before it ended and whether one of them fell on its last clock
     typedef struct {
         longint first;
         longint last;
         int     counts;
         logic   overload;
+        int     pulses;
+        bit     on_last;
     } result_t;
 
-    int      injections, shortest_gap, longest_gap;
+    int      injections, shortest_gap, longest_gap, pulses;
     longint  last_injection;
-    logic    inj_before = 1'b0, overload_before = 1'b0, in_en_before = 1'b0;
+    logic    inj_before = 1'b0, overload_before = 1'b0, in_en_before = 1'b0, count_before = 1'b0;
     longint  overload_rose, overload_fell, integrate_began;
     result_t results [$];
 
@@ -100,14 +103,19 @@ module hc_logic_bench_tb;
         if (!overload && overload_before) overload_fell = clocks;
         if (in_en && !in_en_before) integrate_began = clocks;
         if (valid)
-            results.push_back('{clocks - longint'(window_len) + 1, clocks, int'(n_counts), window_overload});
+            results.push_back('{clocks - longint'(window_len) + 1, clocks, int'(n_counts),
+                                window_overload, pulses, count_before});
+        if (count) pulses++;
         inj_before = inj;
+        count_before = count;
         overload_before = overload;
         in_en_before = in_en;
     end
 
     task automatic clear();
         injections = 0;
+        pulses = 0;
+        count_before = 1'b0;
         shortest_gap = 1 << 30;
         longest_gap = 0;
         last_injection = 0;
@@ -169,6 +177,21 @@ module hc_logic_bench_tb;
         real taken = (current + I_LEAK) * (real'(length - 1) * CLOCK - T_CMP_RISE);
         return (taken - CF * (VTRIP_HI - VCM - VOS)) / count_charge(current) + 1.0;
     endfunction
+
+    // Windows follow back to back from integrate on, so their counts add up exactly to the
+    // count pulses seen before the last one ended.
+    task automatic window_sum(input string name);
+        int sum = 0;
+        int on_last = 0;
+        foreach (results[k]) begin
+            sum += results[k].counts;
+            on_last += results[k].on_last;
+        end
+        check(results.size() > 0 && sum == results[$].pulses, {name, ".window_sum"},
+              (results.size() == 0) ? "no result"
+                  : $sformatf("%0d windows count %0d, against %0d count pulses before the last ended (%0d on a last clock)",
+                              results.size(), sum, results[$].pulses, on_last));
+    endtask
 
     function automatic bit near(input int counts, input real expected);
         return real'(counts) >= expected - 1.0 && real'(counts) <= expected + 1.0;
@@ -322,6 +345,7 @@ module hc_logic_bench_tb;
               (after < 0) ? $sformatf("no window began after overload fell (counts %s)", window_list())
                   : $sformatf("first window after overload fell: %0d counts, %.2f +- 1 expected",
                               results[after].counts, later_window(BASE, LENGTH)));
+        window_sum(name);
         note(name, $sformatf("window counts %s, %0d injections in the burst", window_list(), during));
     endtask
 
@@ -379,6 +403,7 @@ module hc_logic_bench_tb;
                               later_window(current, length)));
         check(results.size() >= 2 && !results[0].overload && !results[1].overload && overload_rose < 0,
               {name, ".no_overload"}, $sformatf("window counts %s, none flagged", window_list()));
+        window_sum(name);
     endtask
 
     // window_len = 0: the converter runs, the counter gives no result
