@@ -765,6 +765,50 @@ Noise read on the wrong node
    against the base's left plate: 67 uV when S1 opens and 87 uV when S2 opens, 126 aC a
    count (`make noise`, typical, extracted core).
 
+Reset test that saw only reset values
+   The reset test looked at the outputs three times, the last five clocks after the
+   release, while the sequencer holds rst_int for 26 clocks, so it saw every output at its
+   reset value only. With the sequencer's mode flop isolated left out of reset
+   (tests/faults/isolate_no_reset.patch) the RTL view read 0 unknown bits, although in_en
+   goes unknown where the hold ends; the gate-level view read 2, through the netlist's
+   X pessimism alone. The test (tests/cases/hc_logic_reset_tb.sv) now looks at every
+   output bit 1 ns after every clock edge, rising and falling, from rst_n low until
+   three windows of 16 clocks or more after the last hold, 589 edges of 39 bits. On the way it drives
+   single comparator pulses, a comparator held for 40 clocks (20 injections and
+   overload) and isolate for 80 clocks, with a window and a count in isolate and a hold
+   at each change. Every unknown bit on every edge counts into unknown_outputs, and a
+   clean run that did not pass through each of those states is refused. With the fault
+   the RTL view counts 530 (in_en on every edge from the end of the hold) and the gates
+   6,838; the fault entry isolate_no_reset holds the logic_reset row to it.
+
+Comparator edges next to a sampling edge
+   The model moves comp only at clock edges, and the logic bench's pulses began 10 ns
+   after a rising edge, so no case changed comp next to the edge that samples it. The
+   directed cases (tests/cases/hc_logic_edges_tb.sv, in Icarus on the RTL and on the
+   gate-level netlist) raise comp 1 ps before and 1 ps after a rising edge and a falling
+   edge, for 150 ns each. Each gives exactly one injection and one count, which begins on
+   the next rising edge for comp before rising edge p (on p + 1) and one clock later for
+   comp after it (on p + 2); both falling-edge cases are sampled on the rising edge after
+   them. comp falling 1 ps before or after the edge whose sample takes the repeat
+   decision gives one injection or two, two clocks apart. The bench checks the clock of
+   the injection exactly, so either synchroniser flop moved to the other clock edge fails
+   it (tried by hand on the RTL: 5 and 6 failed checks). The cells' Verilog models have no
+   setup or hold window, so the gate-level view shows the logic's two outcomes of a
+   sample, never a metastable one, which the two-flop synchroniser is there to resolve.
+
+A count on a window's last clock
+   The logic bench judged windows within one count, so a count dropped on a window's last
+   clock passed. The directed cases now put counts on the last clock of two windows of 8
+   clocks (the bench checks that valid follows the count at once) and hold the comparator
+   for 40 clocks over windows of 5, which puts a count on the last clock of four of them.
+   Each case checks that n_counts over its back-to-back windows adds up exactly to the
+   count pulses seen before the last window ended; the model bench makes the same check
+   in its six cases with two windows or more. A copy of the window counter that leaves the
+   last clock's count out (tests/faults/window_last_clock.patch, used by
+   tests/test_logic_edges.py) fails 8 of the 32 directed checks on the RTL and fails on
+   the gates too. The logic bench's failures now adds up the model bench's 61 checks and
+   the 32 directed checks on each view.
+
 Logic through the OpenROAD flow
    hc_logic (sequencer and window counter, 124 flops, 1,073 cells) goes through the kit's
    stock flow on a 205 um die at 61.6 % utilisation, timed at the slow and fast corners

@@ -303,6 +303,14 @@ def state_file(flop_list, states, vddd, path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def supplies(analog, logic):
+    """Power of each supply and of both. vddd feeds the level shifters' low side in the analog
+    run, and the logic with the pins of its clock tree in the logic run."""
+    vdda = analog["p_analog_mw"]
+    vddd = analog["p_shift_mw"] + logic["p_logic_mw"] + logic["p_clock_pin_mw"]
+    return {"p_vdda_mw": vdda, "p_vddd_mw": vddd, "p_total_mw": vdda + vddd}
+
+
 def main():
     try:
         folder, header, netlist = environment()
@@ -371,7 +379,7 @@ def main():
         print(f"power bench failed: {error}")
         return 1
 
-    total = analog["p_analog_mw"] + analog["p_shift_mw"] + logic["p_logic_mw"]
+    power = supplies(analog, logic)
     print(f"analog run: count cycles {ANALOG_CYCLES[0]} to {ANALOG_CYCLES[1]}, "
           f"{analog_span[0] * 1e6:.4f} to {analog_span[1] * 1e6:.4f} us, {cpu_analog:.1f} CPU-s")
     print(f"logic run: {len(flop_list)} flops from the gate-level state at {t_start * 1e6:.4f} us, "
@@ -382,7 +390,10 @@ def main():
     print(f"p_shift_mw = {analog['p_shift_mw']:.6g}")
     print(f"p_logic_mw = {logic['p_logic_mw']:.6g}")
     print(f"p_clock_pin_mw = {logic['p_clock_pin_mw']:.6g}")
-    print(f"p_total_mw = {total:.6g}")
+    for name, value in power.items():
+        print(f"{name} = {value:.6g}")
+    print("left out: the routed block's clock tree and hold buffers, which the logic run's one "
+          "clock driver stands in for; the flow bench's p_added_mw estimates them")
     return 0
 
 

@@ -83,3 +83,14 @@ def test_bench_outside_signoff_gives_no_figure(monkeypatch, capsys):
         monkeypatch.delenv(key, raising=False)
     assert power_bench.main() != 0
     assert not re.search(r"^\w+ = ", capsys.readouterr().out, re.M)
+
+
+def test_each_supply_and_both():
+    analog = {"p_analog_mw": 0.8, "p_shift_mw": 0.02}
+    logic = {"p_logic_mw": 0.03, "p_clock_pin_mw": 0.007}
+    power = power_bench.supplies(analog, logic)
+    assert power["p_vdda_mw"] == pytest.approx(0.8, rel=1e-12)
+    assert power["p_vddd_mw"] == pytest.approx(0.057, rel=1e-12)
+    assert power["p_total_mw"] == pytest.approx(0.857, rel=1e-12)
+    with pytest.raises(KeyError):
+        power_bench.supplies(analog, {"p_logic_mw": 0.03})
