@@ -80,7 +80,7 @@ noise: build
 	signoff sim $(CONFIG) noise --corner typical --samples 0 -j 1 --out build/long/noise
 
 # hc_logic through the OpenROAD flow, then the routed layout's picture from that run
-flow:
+flow: $(RTL)/hc_logic.syn.v
 	$(PYTHON) -m hyalinecharge.flow_bench --work $(FLOW_WORK)
 
 flow-png:

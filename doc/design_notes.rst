@@ -820,7 +820,33 @@ Logic through the OpenROAD flow
    extra rules, run once by hand) found none. The window counter's flops clear on rst_n
    directly, which is safe only because rst_int stays high for at least 26 clocks after a
    release; the SDC's exception on rst_n rests on that. A run takes 4.7 to 5.8
-   CPU-minutes on one core, about 80 % of it in detailed routing.
+   CPU-minutes on one core, about 80 % of it in detailed routing (9.5 CPU-minutes in the
+   run into build/work/flow, on a machine shared with other simulations).
+
+Flow checks left in the log
+   The violations figure counted router DRC errors and antenna nets only; slew,
+   capacitance and fanout violations and unconstrained endpoints went to the log unread,
+   and so would a port pattern in the SDC that matches nothing. flow/slack.tcl now reads
+   the project's SDC rather than the flow's 6_final.sdc, which keeps only what matched,
+   and counts the warnings while reading it (a pattern that matches nothing gives
+   STA-0366); it also counts OpenSTA's max slew, capacitance and fanout violations
+   against the Liberty's limits and every object that check_setup reports (unconstrained
+   endpoints, ports without a delay, unclocked flops, loops). All of them add into
+   violations, and the bench fails if a count is missing or garbled. OpenROAD 26Q2
+   crashes counting fanout violations when no max_fanout is set, so slack.tcl sets the
+   Liberty's own default of 8. On the routed database of the run into build/work/flow,
+   with isolat for isolate in the SDC, sdc_warnings read 2; without the output delays,
+   setup_issues read 78 (39 unconstrained endpoints and 39 outputs without a delay); and
+   a max transition of 0.5 ns gave 56 slew violations, where the worst slew is 0.79 ns at
+   the slow corner and 0.34 ns at the fast one. With the project's SDC every count is 0.
+
+Wires at typical RC at every corner
+   The flow extracts the route once, with OpenRCX and the platform's rcx_patterns.rules,
+   a single extraction model whose wire resistances are the kit's typical sheet
+   resistances (Metal1 110, Metal2 to Metal5 88 and TopMetal1 18 mohm/sq); its
+   capacitances were not compared with the kit's corners. slack.tcl reads that one SPEF
+   at the slow, fast and typical corners, so only the cells change with the corner and
+   the wires are timed at typical RC throughout.
 
 Power with the logic at transistor level
    The synthesised logic (hc_logic, 597 cells, 6,870 transistors) costs 30 to 68 CPU-s a
@@ -836,11 +862,30 @@ Power with the logic at transistor level
    run's vdda and vddd power over count cycles 3 to 11 plus the logic run's over count
    cycles 3 to 5, with a window end every five clocks, more often than any real use. The
    kit buffers that stand in for the logic's pins in the analog run, and the pad-side
-   drivers of the logic run, draw from supplies outside the figure; the power of the
-   external clock driver into the logic's 124 clock pins is printed apart (p_clock_pin_mw,
-   7 uW at typical) and not counted, since the clock comes from outside. At typical
-   (`signoff sim`, extracted core): 0.845 mW, against 0.821 mW for the old bench with the
-   sequencer alone; the window counter is most of the difference.
+   drivers of the logic run, draw from supplies outside the figure. The power of the
+   clock driver into the logic's 124 clock pins (p_clock_pin_mw) was first printed apart
+   and left out, since the clock comes from outside; the charge of those pins is the
+   block's own, so it now counts on vddd, and the bench prints each supply (p_vdda_mw,
+   p_vddd_mw). At typical (`signoff sim` of the power bench into build/work/power,
+   extracted core): vdda 0.8103 mW, vddd 0.0417 mW (level shifters 0.0001, logic 0.0343,
+   clock pins 0.0072), 0.852 mW in all, against 0.845 mW without the clock pins and
+   0.821 mW for the old bench with the sequencer alone.
+
+What the power row leaves out
+   The logic run simulates the synthesised netlist (597 cells) with one buf_8 on the
+   clock pins, not the routed block (1,073 cells), which adds a clock tree of 41 buffers
+   and 7 dummy loads, 75 hold buffers (dlygate4sd3), 74 port buffers and 71 repair
+   buffers. A transistor run of the routed netlist would cost well over the logic run's
+   460 CPU-s, so it is not made. The flow bench prints instead OpenSTA's power of the
+   routed block at typical and 10 MHz, with the parasitics of the route and comp toggling
+   0.8 times a clock as at 4 uA (`signoff sim` of the flow bench into build/work/flow):
+   0.120 mW in all, of which the clock tree 0.0535 mW and the hold, port and repair
+   buffers 0.0002 mW together (p_added_mw 0.0537). OpenSTA gives the synthesised netlist
+   0.0656 mW, where the transistor run gives 0.0415 mW with the clock pins, 0.63 times as
+   much. Scaled alike, the clock tree adds about 0.034 mW, 4 % of the 0.852 mW total, and
+   0.054 mW (6 %) as OpenSTA has it, so the row reads 4 to 6 % low, still far from its
+   2 mW limit. Nearly all of it is the clock tree's internal power; the flow's CTS
+   settings (clusters of 8 on buf_8 and buf_16) were not tuned for power.
 
 Initial state of the transistor-level logic
    With uic and .ic on every net and latch node, the PSP devices kept none of it (no
