@@ -66,8 +66,10 @@ def reset_test(work, name, sources):
     if figures["unknown_at_start"] == 0:
         raise BenchError(f"the {name} view starts with no unknown output")
     unknown = figures["unknown_in_reset"] + figures["unknown_after_release"]
+    if figures["edges"] == 0:
+        raise BenchError(f"the reset test of the {name} view looked at no clock edge")
     # nor does a clean run that skipped a state it was meant to pass through
-    if figures["edges"] == 0 or (unknown == 0 and figures["missed"] > 0):
+    if unknown == 0 and figures["missed"] > 0:
         missed = re.findall(r"^missed (.+)$", run.stdout, re.M)
         raise BenchError(f"the reset test of the {name} view missed: {'; '.join(missed)}")
     return unknown

@@ -81,7 +81,7 @@ def test_whole_output_of_a_stand_in_is_read(tmp_path, monkeypatch):
      "no check of held_over_windows"),
     (lines(*WHOLE) + '        $display("%0d", 1 / 0);\n        $finish;\n', "not understood"),
     (lines(*WHOLE) + "        $fatal(1, \"budget\");\n", "vvp failed"),
-])
+], ids=["no_finish", "stale_count", "case_missing", "stray_line", "fatal"])
 def test_output_that_is_not_whole_gives_no_figure(tmp_path, monkeypatch, body, message):
     bench_printing(tmp_path, monkeypatch, body)
     with pytest.raises(logic_bench.BenchError, match=message):
