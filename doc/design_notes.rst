@@ -777,9 +777,11 @@ Reset test that saw only reset values
    single comparator pulses, a comparator held for 40 clocks (20 injections and
    overload) and isolate for 80 clocks, with a window and a count in isolate and a hold
    at each change. Every unknown bit on every edge counts into unknown_outputs, and a
-   clean run that did not pass through each of those states is refused. With the fault
-   the RTL view counts 530 (in_en on every edge from the end of the hold) and the gates
-   6,838; the fault entry isolate_no_reset holds the logic_reset row to it.
+   clean run that did not pass through each of those states is refused. The logic bench
+   on a copy with the fault counts 530 on the RTL view (in_en on every edge from the end
+   of the hold) and 6,838 on the gates, and the fault entry isolate_no_reset holds the
+   logic_reset row to it; the clean logic counts 0 on both views (`signoff sim` of the
+   logic bench into build/work/logic_final).
 
 Comparator edges next to a sampling edge
    The model moves comp only at clock edges, and the logic bench's pulses began 10 ns
@@ -806,8 +808,10 @@ A count on a window's last clock
    in its six cases with two windows or more. A copy of the window counter that leaves the
    last clock's count out (tests/faults/window_last_clock.patch, used by
    tests/test_logic_edges.py) fails 8 of the 32 directed checks on the RTL and fails on
-   the gates too. The logic bench's failures now adds up the model bench's 61 checks and
-   the 32 directed checks on each view.
+   the gates too; in the model bench it fails the exact sums of burst_9pf and count_2u,
+   and count_2u's first window by 0.09 of a count beyond its one-count band. The logic
+   bench's failures now adds up the model bench's 61 checks and the 32 directed checks
+   on each view, all passed in the same run.
 
 Logic through the OpenROAD flow
    hc_logic (sequencer and window counter, 124 flops, 1,073 cells) goes through the kit's
