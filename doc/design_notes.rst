@@ -773,10 +773,10 @@ Reset test that saw only reset values
    goes unknown where the hold ends; the gate-level view read 2, through the netlist's
    X pessimism alone. The test (tests/cases/hc_logic_reset_tb.sv) now looks at every
    output bit 1 ns after every clock edge, rising and falling, from rst_n low until
-   three windows of 16 clocks or more after the last hold, 589 edges of 39 bits. On the way it drives
-   single comparator pulses, a comparator held for 40 clocks (20 injections and
-   overload) and isolate for 80 clocks, with a window and a count in isolate and a hold
-   at each change. Every unknown bit on every edge counts into unknown_outputs, and a
+   three windows of 16 clocks or more after the last hold, 589 edges of 39 bits. On the
+   way it drives single comparator pulses, a comparator held for 40 clocks (20 injections
+   and overload) and isolate for 80 clocks, with a window and a count in isolate and a
+   hold at each change. Every unknown bit on every edge counts into unknown_outputs, and a
    clean run that did not pass through each of those states is refused. The logic bench
    on a copy with the fault counts 530 on the RTL view (in_en on every edge from the end
    of the hold) and 6,838 on the gates, and the fault entry isolate_no_reset holds the
@@ -800,7 +800,7 @@ Comparator edges next to a sampling edge
 
 A count on a window's last clock
    The logic bench judged windows within one count, so a count dropped on a window's last
-   clock passed. The directed cases now put counts on the last clock of two windows of 8
+   clock was caught only where it pushed a window out of its band. The directed cases now put counts on the last clock of two windows of 8
    clocks (the bench checks that valid follows the count at once) and hold the comparator
    for 40 clocks over windows of 5, which puts a count on the last clock of four of them.
    Each case checks that n_counts over its back-to-back windows adds up exactly to the
