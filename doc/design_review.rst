@@ -304,3 +304,57 @@ is covered when its part is built.
      - Estimated wire loads stay on the nets between blocks until hc_cfc is drawn.
      - Open: hc_cfc carries estimated loads on out and the shifted inj today, and none on
        the plate lines; they come with every_block_drawn on signoff/pending.
+   * - G1
+     - The reset test looked at the outputs three times, the last five clocks after
+       release, while the internal reset holds 26 clocks, so no output was seen away from
+       its reset value. The isolate flop taken out of reset passed on the RTL.
+     - serious
+     - The test checks all 39 output bits 1 ns after every rising and falling edge from
+       rst_n low until three windows after the last hold, through single comparator
+       pulses, a held run of 40 clocks (re-injection and overload) and an isolate toggle,
+       and counts every X or Z. It refuses a run that starts with no unknown output or
+       skips one of those states.
+     - The planted fault isolate_no_reset (the isolate flop out of reset), which the
+       logic_reset row catches on both views (530 unknown bit-edges on the RTL, 6,838 on
+       the gates); tests/test_logic_reset.py.
+   * - G2
+     - The power row left out the clock pins' charge and ran the synthesised netlist
+       rather than the routed one with its clock tree and hold buffers.
+     - minor
+     - The clock pins are added to p_total_mw, and the bench prints the power of each
+       supply. The routed block's clock tree and hold buffers stay out of the transistor
+       run, and the bench says so. The flow bench prints their share by OpenSTA at
+       typical (0.054 mW, about 0.034 mW scaled to the transistor run), so the row reads
+       4 to 6 % low and still meets 2 mW by a wide margin.
+     - The power bench; the flow bench's p_added_mw; tests/test_power_bench.py.
+   * - G3
+     - No bench put a comparator edge next to a sampling edge.
+     - minor
+     - Directed cases in Icarus on the RTL and the gates with the comparator rising 1 ps
+       before and after a rising and a falling edge, and falling 1 ps around the sample
+       that decides a repeat, each expecting exactly one injection and one count on the
+       expected clock. The cell models have no setup or hold window, so the gate view
+       shows either sampling outcome, never metastability.
+     - logic.failures (failures_edges_rtl and failures_edges_gates);
+       tests/test_logic_edges.py, where moving either synchroniser flop to the other edge
+       fails 5 or 6 checks.
+   * - G4
+     - The signed-off logic bench checked windows within one count, so a count dropped on
+       a window's last clock could pass.
+     - minor
+     - The directed cases put counts on the last clock of a window, and every case with
+       two or more windows, in the directed bench and in the bench around the model, checks
+       that n_counts summed over back-to-back windows equals the count pulses exactly.
+     - A planted last-clock slip (tests/faults/window_last_clock.patch, used by
+       tests/test_logic_edges.py) fails 8 of 32 directed checks and 3 of 61 checks of the
+       bench around the model.
+   * - G5
+     - The flow's violation figure held router DRC and antennas only, so slew,
+       capacitance and fanout violations and an SDC pattern that matches nothing went
+       unread.
+     - minor
+     - flow/slack.tcl reads the project's SDC, and the warnings while reading it, the
+       slew, capacitance and fanout violations and every object that check_setup reports
+       (unconstrained endpoints among them) add into flow.violations. The wires are timed
+       from one OpenRCX extraction with the platform's rules, read at both corners.
+     - The flow bench; tests/test_flow.py with missing and garbled reports.
