@@ -16,7 +16,8 @@ CORE_GDS := build/gds/hc_core.gds
 MODEL := build/model
 FLOW_WORK := build/flow
 
-.PHONY: build sizing sim block test signoff clean layout layout-png reset-hold noise flow flow-png
+.PHONY: build sizing sim block test signoff clean layout layout-png reset-hold noise flow flow-png \
+	cs-sweep drift supply leak-typical overload-sweep datasheet-runs
 
 build: $(RTL)/hc_sequencer.vvp $(RTL)/hc_logic.syn.spice layout $(MODEL)/hc_cfc_bench
 
@@ -85,3 +86,29 @@ flow:
 
 flow-png:
 	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_WORK)/results/ihp-sg13g2/hc_logic/base/6_final.gds -rd png=doc/hc_logic_layout.png
+
+# Outside CI: the datasheet's characterisation runs, each into its own folder of build/long.
+# Two simulations at once at most. convert_ref runs here with the board's 50 ohm and 100 nF.
+LONG := build/long
+MODEL_PARAMS ?= tests/cases/model_typical.params
+LOW_RUN := --corner typical --samples 0 -j 2 --at code=15 --at probe=1 --at t_stop=29.5u
+
+datasheet-runs: cs-sweep drift supply leak-typical overload-sweep
+
+cs-sweep: build
+	signoff sim $(CONFIG) convert_ref --corner typical --samples 0 -j 2 --at csrc=9p,22p,65p \
+		--at r_ref=50 --at c_ref=100n --at probe=1 --out $(LONG)/cs_sweep
+
+drift: build
+	signoff sim $(CONFIG) convert_low $(LOW_RUN) --at temp=-15,27,55 --out $(LONG)/drift
+
+supply: build
+	signoff sim $(CONFIG) convert_low $(LOW_RUN) --at vdd=3.0,3.6 --out $(LONG)/supply_vdda
+	signoff sim $(CONFIG) convert_low $(LOW_RUN) --at vddd=1.08,1.32 --out $(LONG)/supply_vddd
+
+leak-typical: build
+	signoff sim $(CONFIG) leak --corner typical --samples 0 -j 1 --out $(LONG)/leak_typical
+
+# the real-number model from 4 to 6 uA, with bursts, recovery and a current into iin
+overload-sweep: $(MODEL)/hc_cfc_bench
+	$(PYTHON) -m hyalinecharge.overload --params $(MODEL_PARAMS) --out $(LONG)/overload

@@ -30,6 +30,7 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 # what each bench simulates
 SOURCE = {
     "convert": "schematic, core extracted",
+    "convert_ref": "schematic, core extracted",
     "trim": "schematic, core extracted",
     "powerup": "schematic, core extracted",
     "power": "schematic, core extracted, logic at transistor level",
@@ -82,6 +83,14 @@ def values(run):
     return table
 
 
+def met(row, numbers):
+    """Whether every figure of a row lies within its limit."""
+    low, high = row.get("min"), row.get("max")
+    inside = all((low is None or value >= low) and (high is None or value <= high)
+                 for value in numbers)
+    return "yes" if inside else "no"
+
+
 def shown(numbers):
     if not numbers:
         return ""
@@ -98,17 +107,20 @@ def electrical(run, label):
         "it is judged (a range where the row runs at several conditions or mismatch samples;",
         "a blank where the row is not judged at that corner), what was simulated, and the",
         "bench. The logic's and the flow's rows have no corner and stand under typical. Rows",
-        "marked (own) are the project's own, beyond the specification's table.",
+        "marked (own) are the project's own, beyond the specification's table. The column",
+        "met says whether every figure of the row lies within its limit; a stretch row",
+        "gates nothing.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 30 14 12 12 12 20",
+        "   :widths: 28 13 11 11 11 8 18",
         "",
         "   * - row",
         "     - limit",
         "     - typical",
         "     - slow_cold",
         "     - fast_hot",
+        "     - met",
         "     - simulated (bench)",
     ]
     missing = []
@@ -124,6 +136,7 @@ def electrical(run, label):
             f"   * - {about}",
             f"     - {limit(row)}",
             *[f"     - {shown(figures.get(corner, []))}" for corner in CORNERS],
+            f"     - {met(row, [v for numbers in figures.values() for v in numbers])}",
             f"     - {SOURCE[bench]} ({bench})",
         ]
     if missing:
@@ -164,7 +177,7 @@ def noise(folder, label):
         "   * - noise across the array when S2 opens (inject)",
         f"     - {figures['v_inject_uv']:.0f} uV rms",
         "   * - charge noise of one count",
-        f"     - {charge:.0f} aC rms, {charge * 1e-6 * 100:.4f} % of 1 pC",
+        f"     - {charge:.1f} aC rms, {charge * 1e-6 * 100:.4f} % of 1 pC",
         "   * - relative noise of a window of N counts",
         f"     - {charge * 1e-6:.2e} / sqrt(N): {charge * 1e-6 / 10:.1e} at 10 pA over 10 s",
         "   * - summing node while integrating (moves only when a count falls)",
@@ -197,6 +210,7 @@ def linearity_plot(run, label):
         if not log.exists():
             raise DatasheetError(f"no {log}")
         points = {}
+        long_windows = set()
         for name, value in printed(log).items():
             match = LINEARITY.match(name)
             if not match:
@@ -205,16 +219,26 @@ def linearity_plot(run, label):
             # 100 s windows below 100 nA, where 10 s holds too few counts
             if match.group(1) or current not in points:
                 points[current] = value
+            if match.group(1):
+                long_windows.add(current)
         if not points:
             raise DatasheetError(f"{log} has no linearity points")
         currents = np.array(sorted(points))
         errors = np.array([points[c] for c in currents])
-        top.loglog(currents, currents * (1 + errors / 100), "o-", ms=3, label=corner)
-        bottom.semilogx(currents, errors, "o-", ms=3, label=corner)
+        long = np.array([c in long_windows for c in currents])
+        colour = f"C{plotted}"
+        top.loglog(currents, currents * (1 + errors / 100), "-", c=colour, lw=0.8, label=corner)
+        bottom.semilogx(currents, errors, "-", c=colour, lw=0.8, label=corner)
+        for axis, values in ((top, currents * (1 + errors / 100)), (bottom, errors)):
+            plot = axis.loglog if axis is top else axis.semilogx
+            plot(currents[~long], values[~long], "o", c=colour, ms=3)
+            plot(currents[long], values[long], "s", c=colour, ms=4, mfc="none")
         plotted += 1
     span = np.array([1e-12, 4e-6])
     top.loglog(span, span, "k:", lw=0.8)
     top.set_ylabel("count-derived current (A)")
+    top.plot([], [], "ko", ms=3, label="10 s window")
+    top.plot([], [], "ks", ms=4, mfc="none", label="100 s window")
     top.legend(fontsize=8)
     bottom.axhline(5, c="r", lw=0.8)
     bottom.axhline(-5, c="r", lw=0.8)

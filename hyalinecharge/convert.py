@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasurementError, Trace, charge_per_count, feedback_capacitance,
-                      print_figures, rising_edges, step_error_pct)
+                      print_figures, rising_edges, sample, step_error_pct)
 from .spice import deck_params, read_wrdata
 
 SIGNALS = ("inj", "out", "sum", "comp", "iin", "overload")
@@ -26,9 +26,112 @@ MIN_COUNTS_HIGH = 40
 NOMINAL_CHARGE = 1e-12
 
 
+# columns of convert_probe.dat, which a run with probe=1 writes
+PROBE_SIGNALS = ("inj", "vchg", "vcm", "i_vchg", "i_vcm", "i_vdda", "i_vddd")
+# vchg - vcm at the deck's sources
+REF_SOURCE = 1.0
+# reset after the release: the first clocks settle the supplies' step into the hold
+RESET_QUIET = (10 * CLOCK, HOLD_CLOCKS * CLOCK)
+
+
 def double_gap(current):
     """Interval below which two counts at a steady current are one crossing counted twice."""
     return min(1e-6, 0.5 * NOMINAL_CHARGE / current)
+
+
+def falling_edges(time, signal, threshold):
+    """Times at which signal falls through threshold, linearly interpolated."""
+    return rising_edges(time, -signal, -threshold)
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of signal from start to stop."""
+    if not stop > start:
+        raise MeasurementError(f"empty span from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = sample(time, signal, points)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)) / (stop - start))
+
+
+def windows(params, low_only=False):
+    """The low and the high count windows of a run, as (start, stop) pairs."""
+    low = (params["t_release"] + RESET_SETTLE, min(params["t_step"], params["t_stop"]))
+    if low_only:
+        return {"05": low}
+    return {"05": low, "4": (params["t_step"] + STEP_SETTLE, params["t_stop"])}
+
+
+def probe(probe_path, trace_path, params, low_only=False):
+    """References, pin currents, supply power and iin's offset from a run with probe=1."""
+    for key in ("vdd", "vddd"):
+        if key not in params:
+            raise MeasurementError(f"deck parameter {key} not found")
+    columns = read_wrdata(probe_path, PROBE_SIGNALS)
+    for name in PROBE_SIGNALS:
+        if not np.all(np.isfinite(columns[name])):
+            raise MeasurementError(f"probe signal {name} holds NaN or infinity")
+    time = columns["time"]
+    main_trace = read_wrdata(trace_path, SIGNALS)
+    inj = columns["inj"]
+    threshold = 0.5 * (inj.max() + inj.min())
+    starts = rising_edges(time, inj, threshold)
+    ends = falling_edges(time, inj, threshold)
+    vref = columns["vchg"] - columns["vcm"]
+
+    figures = {}
+    samples = {}
+    for label, (start, stop) in windows(params, low_only).items():
+        edges = starts[(starts >= start) & (starts <= stop)]
+        if len(edges) < 3:
+            raise MeasurementError(f"{len(edges)} injections in the {label} window of the probe")
+        first, last = edges[0], edges[-1]
+        # the plates leave vchg as inj falls
+        taken = ends[(ends > first) & (ends < last)]
+        samples[label] = float(np.mean(sample(time, vref, taken)))
+        figures[f"vref{label}_sag_mv"] = 1e3 * (REF_SOURCE - samples[label])
+        figures[f"i_vchg{label}_ua"] = 1e6 * mean_over(time, columns["i_vchg"], first, last)
+        figures[f"i_vcm{label}_ua"] = 1e6 * mean_over(time, columns["i_vcm"], first, last)
+        figures[f"p_vdda{label}_mw"] = -1e3 * params["vdd"] * mean_over(
+            time, columns["i_vdda"], first, last)
+        figures[f"p_vddd{label}_mw"] = -1e3 * params["vddd"] * mean_over(
+            time, columns["i_vddd"], first, last)
+        offset = sample(main_trace["time"], main_trace["iin"], time) - columns["vcm"]
+        figures[f"iin_vcm{label}_mv"] = 1e3 * mean_over(time, offset, first, last)
+        span = (time >= first) & (time <= last)
+        figures[f"i_vchg{label}_peak_ma"] = 1e3 * float(np.abs(columns["i_vchg"][span]).max())
+        figures[f"i_vcm{label}_peak_ma"] = 1e3 * float(np.abs(columns["i_vcm"][span]).max())
+    if not low_only:
+        figures["vref_step_pct"] = 100.0 * (samples["4"] / samples["05"] - 1.0)
+
+    # reset holds iin at vcm through Sp, so vcm takes the chamber's current
+    quiet = (params["t_release"] + RESET_QUIET[0], params["t_release"] + RESET_QUIET[1])
+    figures["i_vcm_reset_ua"] = 1e6 * mean_over(time, columns["i_vcm"], *quiet)
+    return figures
+
+
+def analyse_low(trace_path, params):
+    """Figures of a run that stops at the step: the low current alone."""
+    for key in ("i_low", "t_step", "t_stop", "csrc", "t_release"):
+        if key not in params:
+            raise MeasurementError(f"deck parameter {key} not found")
+    columns = read_wrdata(trace_path, SIGNALS)
+    trace = Trace(columns["time"], columns["inj"], columns["out"], columns["sum"], columns["iin"])
+    c_node = params["csrc"] + NODE_PARASITIC
+    threshold = 0.5 * (trace.inj.max() + trace.inj.min())
+    edges = rising_edges(trace.time, trace.inj, threshold)
+    low_start, low_stop = windows(params, low_only=True)["05"]
+    low_edges = edges[(edges >= low_start) & (edges <= low_stop)]
+    cf = feedback_capacitance(trace, low_edges, params["i_low"], c_node)
+    low = charge_per_count(trace, params["i_low"], cf, c_node, low_start, low_stop,
+                           MIN_COUNTS_LOW, CLOCK, threshold)
+    return {
+        "q05_pc": low.charge * 1e12,
+        "n05": low.counts,
+        "bound05_pct": low.bound_pct,
+        "cf_pf": cf * 1e12,
+        "double_05": int(np.count_nonzero(np.diff(low_edges) < double_gap(params["i_low"]))),
+    }
 
 
 def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH, measure_low=True):
@@ -84,13 +187,25 @@ def main(argv=None):
     parser.add_argument("--trace", default="convert.dat",
                         help="trace, relative to $SIGNOFF_DIR")
     parser.add_argument("--deck", default="run.sp", help="deck, relative to $SIGNOFF_DIR")
+    parser.add_argument("--low-only", action="store_true",
+                        help="a run that stops at the step: figures of 0.5 uA alone")
+    parser.add_argument("--probe", nargs="?", const="convert_probe.dat",
+                        help="also the figures of a run with probe=1, from this trace")
     args = parser.parse_args(argv)
 
     def figures():
         deck = folder / args.deck
         if not deck.exists():
             raise MeasurementError(f"no deck at {deck}")
-        return analyse(folder / args.trace, deck_params(deck))
+        params = deck_params(deck)
+        if args.low_only:
+            result = analyse_low(folder / args.trace, params)
+        else:
+            result = analyse(folder / args.trace, params)
+        if args.probe:
+            result.update(probe(folder / args.probe, folder / args.trace, params,
+                                args.low_only))
+        return result
 
     return print_figures("convert", figures)
 

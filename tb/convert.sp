@@ -9,7 +9,14 @@ hyalinecharge convert: 0.5 uA, then a step to 4 uA, sequencer co-simulated
 * count_every_corner.
 .param csrc=65p
 .param t_release=1u t_on=100n
+* Each reference's source resistance and decoupling: the board's 50 ohm and 100 nF, or an
+* on-chip reference (convert_ref). probe=1 also writes the references' pin currents, the
+* supply currents and the reference levels to convert_probe.dat.
+.param r_ref=50
+.param c_ref=100n
+.param probe=0
 .csparam t_stop={t_stop}
+.csparam probe={probe}
 
 * supplies and references
 Vdda vdda_s 0 pwl(0 0 {t_on} {vdd})
@@ -19,14 +26,14 @@ Vddd vddd_s 0 pwl(0 0 {t_on} {vddd})
 Rddd vddd_s vddd 0.2
 Cddd vddd 0 100n
 Vvcm vcm_s 0 1.5
-Rvcm vcm_s vcm 50
-Cvcm vcm 0 100n
+Rvcm vcm_s vcm {r_ref}
+Cvcm vcm 0 {c_ref}
 Vvchg vchg_s 0 2.5
-Rvchg vchg_s vchg 50
-Cvchg vchg 0 100n
+Rvchg vchg_s vchg {r_ref}
+Cvchg vchg 0 {c_ref}
 Vvth vth_s 0 2.0
-Rvth vth_s vth 50
-Cvth vth 0 100n
+Rvth vth_s vth {r_ref}
+Cvth vth 0 {c_ref}
 
 * chamber: current out of iin with its own capacitance
 Iin iin 0 pwl(0 {i_low} {t_step} {i_low} {t_step + 10n} {i_high})
@@ -113,7 +120,15 @@ option method=gear
 * that began 0.25 V before the cross-coupled pair balanced, another run on one of 3.87 ns
 * (design notes).
 save v(inj_q) v(count) v(overload) v(comp) v(iin) v(xdut.out) v(xdut.xcore.sum)
+if $&probe > 0
+  save v(vchg) v(vcm) @rvchg[i] @cvchg[i] @rvcm[i] @cvcm[i] i(vdda) i(vddd)
+end
 tran 1n $&t_stop 0 2n uic
 wrdata convert.dat v(inj_q) v(xdut.out) v(xdut.xcore.sum) v(comp) v(iin) v(overload)
+if $&probe > 0
+  let i_vchg = @rvchg[i] - @cvchg[i]
+  let i_vcm = @rvcm[i] - @cvcm[i]
+  wrdata convert_probe.dat v(inj_q) v(vchg) v(vcm) i_vchg i_vcm i(vdda) i(vddd)
+end
 .endc
 .end

@@ -8,13 +8,19 @@ hyalinecharge powerup: 10 us vdda ramp with Cs at 0 V and 4 uA, then counts afte
 * Integrate begins about 14.6 us in, after the 24-clock hold. The 12.9 us from there to t_stop
 * hold the 40 counts that the measurement takes at 1.12 pC, the top of powerup_count.
 .param t_release=12u t_ramp=10u t_stop=27.5u
+* vddd is up from the start, or with t_ddd > 0 it rises from 0 V over 1 us from t_ddd on
+.param t_ddd=0
 .csparam t_stop={t_stop}
 
 * supplies and references
 Vdda vdda_s 0 pwl(0 0 {t_ramp} {vdd})
 Rdda vdda_s vdda 0.2
 Cdda vdda 0 100n
+.if (t_ddd > 0)
+Vddd vddd_s 0 pwl(0 0 {t_ddd} 0 {t_ddd + 1u} {vddd})
+.else
 Vddd vddd_s 0 {vddd}
+.endif
 Rddd vddd_s vddd 0.2
 Cddd vddd 0 100n
 Vvcm vcm_s 0 1.5
@@ -81,8 +87,12 @@ Xben in_en en_q vddd 0 sg13g2_buf_1
 Xbinj inj inj_q vddd 0 sg13g2_buf_1
 Xbcmp comp_l comp vddd 0 sg13g2_buf_1
 
-* vdda and Cs start at 0 V, the references and vddd are up
+* vdda and Cs start at 0 V, the references are up, and so is vddd unless it comes later
+.if (t_ddd > 0)
+.ic v(vdda)=0 v(vddd)=0 v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=0
+.else
 .ic v(vdda)=0 v(vddd)={vddd} v(vcm)=1.5 v(vchg)=2.5 v(vth)=2.0 v(iin)=0
+.endif
 
 * converter
 Xdut iin vcm vchg vth inj rst in_en trim0 trim1 trim2 trim3 trim4 comp vdda vddd 0 hc_cfc
