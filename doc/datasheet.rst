@@ -18,7 +18,10 @@ Features:
 - 1 pC per count, trimmed to within 2 % at every corner, full scale 5 uA (one count every
   two clocks)
 - 10 pA to 4 uA within 0.7 % over 10 s windows (model), under 10 fA of summing-node
-  leakage at 55 C (extracted)
+  leakage at 55 C (extracted). Both hold for the IP's own iin node only: no pad or ESD
+  protection is part of the IP, and the kit's analog pad (sg13g2_IOPadAnalog) leaks
+  336 pA at 27 C and 498 to 670 pA at 55 C in the kit's models. The low end therefore
+  needs an input connection that leaks under about 0.1 pA (1 % of 10 pA).
 - 0.85 mW from both supplies at 4 uA, logic included
 - isolate mode for a self-test of the node's own leakage
 - overload flag after 16 injection decisions in a row with the comparator high
@@ -198,8 +201,241 @@ discards the window in progress, so every result covers whole clocks of one mode
 current of a window is n_counts x Q / (window_len x 100 ns), with Q the trimmed charge per
 count.
 
+Operating conditions
+--------------------
+
+Every figure of this datasheet is simulated inside these conditions. The three corners of
+the electrical table take the process, supplies and temperature to their ends together
+(slow_cold: ss, 3.0 V, 1.08 V, -15 C; fast_hot: ff, 3.6 V, 1.32 V, 55 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typ
+     - max
+     - note
+   * - vdda
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+     - see the ratings below for 3.3 to 3.6 V
+   * - vddd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+     - the standard cells' slow and fast library corners
+   * - temperature
+     - -15 C
+     - 27 C
+     - 55 C
+     -
+   * - clock
+     -
+     - 10 MHz
+     -
+     - 50 % duty cycle as simulated; both edges sample the comparator
+   * - chamber current drawn out of iin
+     - 10 pA
+     -
+     - 4 uA
+     - full scale 5 uA; see Overload
+   * - source capacitance on iin (Cs)
+     - 9 pF
+     - 65 pF
+     - 65 pF
+     - the loop's margin is simulated from 9 to 65 pF
+   * - vcm, vchg, vth
+     -
+     - 1.5, 2.5, 2.0 V
+     -
+     - see "What the chip must supply"
+   * - digital inputs
+     - 0 V
+     -
+     - vddd
+     - clk, rst_n, isolate, trim[4:0], window_len[31:0]
+
+Absolute maximum ratings
+------------------------
+
+The kit's documents give the devices' rated voltages and breakdowns, not a lifetime at
+any other voltage, so the IP is rated no further than the limits below. None of them has
+been simulated for wear-out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit
+     - from the kit
+   * - vdda to vss
+     - 3.6 V
+     - SG13G2 Process Specification (Rev. 1.2), sections 2.4 and 2.5: hv MOS gate voltage
+       3.3 V maximum at 27 C; drain breakdown BVDSS at least 5.3 V (hv nMOS) and -5.3 V
+       (hv pMOS)
+   * - vddd to vss
+     - 1.32 V operating, 1.65 V never to be exceeded
+     - the same, sections 2.1 and 2.2: core MOS gate voltage up to 1.65 V at 125 C,
+       BVDSS at least 2.0 V; the kit's standard-cell library is characterised at 1.08 to
+       1.32 V and at 1.35 to 1.65 V
+   * - iin, vcm, vchg, vth
+     - vss to vdda
+     - they reach hv diffusions and hv gates only, with no clamp; below vss the n+
+       diffusions on iin and sum conduct into the substrate (junction breakdown
+       BVNPWhv 12 V, section 2.4)
+   * - digital inputs
+     - vss to vddd
+     - core gates of the standard cells
+   * - cap_cmim (Cf, the array, Cc)
+     - far above any node
+     - section 2.12: BVMIM at least 15 V
+   * - rppd (bias)
+     - about 10 uA in a 1 um wide resistor
+     - section 2.8: 1.2 mA a um of width for 11 years at 105 C
+   * - ESD
+     - none
+     - the IP has no ESD protection and no ESD level was simulated
+
+Note that the process specification rates the hv gate at 3.3 V, while the specification
+of this IP runs vdda up to 3.6 V. From 3.3 to 3.6 V the hv devices whose gate swings the
+whole vdda (the up-shifters' latches and the injector's and switches' drivers) see more
+than the rated gate voltage. Every corner here simulates that range, but the kit's
+documents give no lifetime there.
+
+Power-up, reset and clock
+-------------------------
+
+vdda and vddd may come up in either order. The references vcm, vchg and vth must be
+within their tolerances, and the clock must run, before rst_n rises. rst_n low takes the
+converter into reset at once, with or without a clock (the sequencer's flops reset
+asynchronously). Its release is synchronised in two clocks, and the converter then stays
+in reset for 24 more clocks (2.4 us), while Sp settles Cs to vcm, before integrate begins
+and the first window starts. The release therefore needs the clock running for at least
+26 clocks after rst_n rises, and rst_n must be held low until vdda, vddd and the
+references are within their ranges. In the power-up benches rst_n rises 2 us after vdda
+has finished a 10 us ramp from 0 V; the bias settles within 9.4 to 9.6 us of the start of
+such a ramp (startup row).
+
+The powerup bench (tb/powerup.sp) ramps vdda from 0 V over 10 us with 4 uA drawn from
+iin throughout and Cs starting at 0 V, releases rst_n at 12 us and measures the charge per
+count at 4 uA from the end of the reset hold, so that any charge left on Cs at the release
+shows in the figure. Each case below is a row of the project's own, judged like
+powerup_count (0.88 to 1.12 pC), with code 16 untrimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - corner and Cs
+     - charge per count at 4 uA (counts)
+     - run
+   * - vddd up from the start, vdda ramping
+     - typical, 9 and 65 pF
+     - 1.0090 and 1.0132 pC (49 each)
+     - powerup_count, CI run of fa67b1b
+   * - the same
+     - slow_cold, 65 pF
+     - 1.1052 pC (45)
+     - powerup_slow_cold
+   * - the same
+     - fast_hot, 9 pF
+     - 0.9195 pC (54)
+     - powerup_fast_hot
+   * - vddd rising from 0 V at 10 us over 1 us, after vdda's ramp
+     - typical, 65 pF
+     - 1.0132 pC (49)
+     - powerup_vddd_late
+   * - the same
+     - slow_cold, 65 pF; fast_hot, 9 pF
+     - 1.1052 pC (45); 0.9195 pC (54)
+     - outside CI, `signoff sim` of the powerup bench at each corner
+
+The slow_cold case takes 65 pF, since there the MIM unit is large (1.095 pC at code 16 and
+0.5 uA) and the figure sits nearest the upper limit, and 65 pF holds the most charge at
+the release and settles slowest through Sp. The fast_hot case takes 9 pF, since there the
+unit is small (0.917 pC) and 9 pF gave the lower of the two typical figures. The second
+order is judged at typical beside the first order's 65 pF run. With vddd at 0 V the
+up-shifters hold no defined state, so the switches and the injector may do anything while
+vdda rises; the reset hold then has to leave a clean start. The sequencer is co-simulated
+as logic and runs throughout; its behaviour without vddd, which rst_n low covers, is not
+simulated.
+
+What the chip must supply
+-------------------------
+
+vcm, vchg, vth and the clock come from the chip around the IP. The charge per count goes as
+V_ref = vchg - vcm, and the reading as the clock's period, so their errors enter the
+reading directly. A static error in V_ref is trimmed out at 27 C; what moves after the trim
+is not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - value and tolerance
+     - effect of an error
+     - current
+     - source
+   * - V_ref = vchg - vcm
+     - 1.000 V; drift after trim under 1 mV for 0.1 %
+     - charge per count +0.1 % a mV
+     - vchg sources the chamber's current on average (4.38 uA at 4 uA); each count draws
+       its 1 pC within the inject clock, up to 0.35 mA from the pin's decoupling
+     - R under 500 ohm at any decoupling, or R x C_dec well under one clock (about 30 ns)
+   * - vcm
+     - 1.5 V; drift within a window under 0.15 mV for 0.1 % at 100 fA over 100 s
+     - besides V_ref, a drift of vcm within a window moves (Cf + Cs) x delta vcm, 67 fC a
+       mV at 65 pF: about 0.7 % a mV of a window of 100 fA over 100 s (10 pC), 0.067 % a
+       mV of 10 pA over 10 s
+     - in integrate only the parasitics' share, C_par x V_ref a count (0.41 uA out of the IP at
+       4 uA); in reset and isolate the chamber's current through Sp (0.50 uA at
+       0.5 uA)
+     - as vchg; S1 and the plates' switches must take vcm from one point
+   * - vth
+     - 2.0 V +- 50 mV
+     - moves where out turns; none on the charge to first order (not simulated). out
+       peaks at 2.5 V at 4 uA against the OTA's 2.7 V at vdda = 3.0 V
+     - a comparator gate only
+     - any decoupled source
+   * - clk
+     - 10 MHz, 50 % duty cycle
+     - the reading is N x Q / (window_len x T_clk): a frequency error of 100 ppm reads
+       0.01 %
+     - a standard-cell load (124 clock pins, 7 uW at typical)
+     - any 1.2 V clock
+
+The source resistance R matters because each count's charge comes from the reference's
+decoupling. With a large C_dec (R x C_dec well over the 250 ns between counts at 4 uA) the
+plates see vchg at its mean, V_ref - I R, so the charge moves by I R / V_ref with the
+chamber current: 0.175 % from 0.5 to 4 uA at 500 ohm, and 0.09 % from the trim current
+2.25 uA to 4 uA. With a small C_dec the plates see the settled value only if R x C_dec is
+well under a clock. A larger decoupling does not help against R: in a design-review
+estimate, 1 kohm moved the charge by -0.035 % from 2.25 to 4 uA with 100 pF, but by -0.16 %
+with 1 nF and -0.15 % with 100 nF, while 100 ohm stayed within 0.04 % with any C_dec.
+
+The row reference_step runs the converter at typical (convert_ref bench, tb/convert.sp
+with r_ref = 500 ohm and c_ref = 300 pF on each of vcm, vchg and vth in place of the
+benches' 50 ohm and 100 nF) and holds the reference that the plates take, vchg - vcm as
+inj falls, at 4 uA against 0.5 uA within +-0.2 %, the I R bound above. In that run (`signoff sim signoff/hyalinecharge.toml convert_ref --corner typical`,
+schematic with the extracted core) the plates took 2.20 mV less than the source's 1.000 V
+at 0.5 uA and 2.76 mV less at 4 uA, -0.057 % from 0.5 to 4 uA. Most of the 2.2 mV is each
+count's own dip (1 pC on 300 pF, 3.3 mV, partly restored through 500 ohm by the end of the
+inject clock), which is the same at every rate and is trimmed out. The charge per count
+read 1.0036 pC at 0.5 uA and 1.0077 pC at 4 uA, 0.41 % apart against 0.47 % with the
+board's reference in the CI run of fa67b1b. The same run gives the currents of the table:
+vchg delivers 4.38 uA on average at 4 uA, above the chamber's 4 uA by what charges the left
+plates' parasitics from vcm to vchg at each count, and vcm takes that back (0.41 uA out of
+the IP). The peaks are 0.35 mA (vchg) and 0.18 mA (vcm) from the pins' decoupling within
+each inject clock.
+
 Electrical characteristics
 --------------------------
+
+The leakage rows hold the summing node at 1.5 V in the integrate state (Sin closed; Sp,
+the T-switch and S2 open) and give the current positive as charge taken from the node,
+the direction of the chamber's current, so a positive leakage reads as chamber current.
 
 .. electrical table: generated by doc/datasheet.py, do not edit by hand
 
@@ -396,6 +632,108 @@ marked (own) are the project's own, beyond the specification's table.
 
 .. end of electrical table
 
+Characterisation outside CI
+---------------------------
+
+These runs are too long for CI. Each is a make target that runs `signoff sim` into its own
+folder under build/long, on the schematic with the extracted core and the sequencer
+co-simulated, at most two simulations at once. They were made once, on the decks and core
+of @@COMMIT@@, with the machine shared with other simulations. The 0.5 uA runs stop at the
+current step (t_stop = 29.5 us, at least 10 counts); their figures use the same measurement
+as the convert bench.
+
+.. list-table:: Charge per count against Cs, typical, code 16 (`make cs-sweep`)
+   :header-rows: 1
+
+   * - Cs
+     - 0.5 uA
+     - 4 uA
+     - 4 uA against 0.5 uA
+@@CS_ROWS@@
+
+A part is trimmed with its chamber's capacitance on iin (see Trim), so only the difference
+between the trim's Cs and the chamber's enters its error.
+
+.. list-table:: Trimmed charge per count against temperature, typical process, code 15, 0.5 uA (`make drift`)
+   :header-rows: 1
+
+   * - temperature
+     - charge per count
+     - against 27 C
+@@DRIFT_ROWS@@
+
+.. list-table:: Supply sensitivity, typical, 27 C, code 15, 0.5 uA (`make supply`)
+   :header-rows: 1
+
+   * - supply
+     - charge per count
+     - against nominal
+@@SUPPLY_ROWS@@
+
+.. list-table:: Power of each supply, typical, code 16, 65 pF (probe trace of `make cs-sweep`)
+   :header-rows: 1
+
+   * - supply
+     - at 0.5 uA
+     - at 4 uA
+@@POWER_ROWS@@
+
+The convert bench runs the sequencer as co-simulated logic, so the vddd figure above holds
+only the level shifters and the four kit buffers that stand in for the logic's outputs,
+not the logic itself. The power bench's row (0.845 mW at 4 uA, with the logic at
+transistor level) gives both supplies together.
+
+@@MISC_ROWS@@
+
+Error budget of the trimmed charge
+----------------------------------
+
+The specification holds the trimmed charge per count within +-2 % at 0.5 and 4 uA at every
+corner. The terms below add up its error for a part trimmed at 27 C with its own chamber on
+iin and run inside the operating conditions, each with the run that sizes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - size
+     - from
+   * - trim rounding
+     - +-0.55 % (half a code, 1.1 % at cap wcs); the trim runs left -0.53, -0.45 and -0.09 %
+       at 0.5 uA
+     - trim rows, CI run of fa67b1b
+   * - charge against current (the OTA's gain-bandwidth term)
+     - +-0.24 %: 4 uA reads 0.43 to 0.52 % above 0.5 uA, and the trim at 2.25 uA splits it
+     - charge_step rows
+   * - Cs between the trim and use
+     - none with the chamber's own Cs on iin during the trim; @@BUDGET_CS@@ if a part
+       trimmed at 65 pF ran with 9 pF
+     - `make cs-sweep`
+   * - temperature, -15 to 55 C after the trim at 27 C
+     - @@BUDGET_DRIFT@@
+     - `make drift`
+   * - supplies within their ranges
+     - @@BUDGET_SUPPLY@@
+     - `make supply`
+   * - V_ref drift after the trim
+     - +-0.1 % for +-1 mV
+     - What the chip must supply
+   * - reference source resistance, 500 ohm
+     - 0.09 % from 2.25 to 4 uA
+     - reference_step
+   * - clock frequency
+     - 0.01 % for 100 ppm
+     - What the chip must supply
+   * - charge noise
+     - 0.013 % rms a count, less over a window
+     - `make noise`
+   * - sum of the magnitudes
+     - @@BUDGET_SUM@@
+     - against +-2 %
+
+The trimmed rows of the electrical table measure the first two terms and the corners'
+drift together at 0.5 and 4 uA on transistors (0.9947 to 1.0031 pC at the three corners).
+
 Transfer curve and linearity
 ----------------------------
 
@@ -403,7 +741,7 @@ Transfer curve and linearity
 
 The count-derived current against the true current from 1 pA to 4 uA, from the
 real-number model with the trimmed code and the extracted leakage, over 10 s windows
-(100 s windows from 1 pA to 10 nA). The error at low currents is mostly the trim's
+(circles) and 100 s windows from 1 pA to 10 nA (open squares). The error at low currents is mostly the trim's
 residual, with quantisation below 100 pA. At high currents the gain-bandwidth of the OTA
 adds charge to each count.
 
@@ -485,14 +823,154 @@ injection residual depends on it:
 2.25 uA splits the OTA's gain-bandwidth term evenly between the ends of the range
 (hyalinecharge/trim.py; the trim bench runs it on transistors at each corner).
 
-Overload
---------
+Overload and behaviour out of range
+-----------------------------------
 
-Above 5 uA the sequencer cannot keep up, out walks to its rail and injections then carry
-more than their charge while the counts fall short. overload rises after 16 injection
-decisions in a row with the comparator high, which happens from about 4.65 uA; at 4 uA the
-longest such run is about 5. A burst above 5 uA that is shorter than 16 decisions (3.2 us)
-is not flagged, and its charge beyond full scale is lost.
+The sequencer injects at most once every two clocks, so full scale is 5 uA. Up to it the
+reading stays linear: out turns higher, and the comparator stays high for longer runs of
+injections. From 5 uA on the counts stop at one every two clocks, out walks to its rail,
+and the summing node sags by the charge not yet counted. That charge is counted once the
+current falls again, unless the node sags so far that the injections start to carry more
+than their charge (the array's right plate meets sum below vcm), which is lost.
+
+overload rises at the 16th injection decision in a row taken with the comparator high and
+falls with the comparator, and window_overload marks every window in which it was high.
+
+The figures below are from the real-number model (`make overload-sweep`,
+hyalinecharge/overload.py: the built model with the parameters that the model bench wrote
+at typical, tests/cases/model_typical.params, code 15, 65 pF unless given). Steady currents
+are read over the second and third of three 200 us windows, against the reading at 4 uA.
+
+.. list-table:: Steady currents (model, typical, 65 pF)
+   :header-rows: 1
+
+   * - current
+     - counts in 200 us
+     - reading against 4 uA
+     - longest run of injections two clocks apart
+     - overload
+   * - 4.0 uA
+     - 800, 801
+     - 0
+     - 3
+     - never
+   * - 4.5 uA
+     - 900, 900
+     - -0.06 %
+     - 5
+     - never
+   * - 4.65 uA
+     - 930, 929
+     - -0.12 %
+     - 7
+     - never
+   * - 4.8 uA
+     - 959, 960
+     - -0.11 %
+     - 12
+     - never
+   * - 4.9 uA
+     - 980, 979
+     - -0.11 %
+     - 24
+     - raised, both windows flagged
+   * - 5.0 uA
+     - 1000, 999
+     - -0.11 %
+     - 768
+     - raised
+   * - 5.2 uA
+     - 1000, 1000
+     - -3.9 %
+     - every decision
+     - raised
+   * - 6.0 uA
+     - 1000, 1000
+     - -16.7 %
+     - every decision
+     - raised
+
+So in the model the flag first rises between 4.8 and 4.9 uA, and every window it marks up
+to 5 uA still reads within 0.2 %. A flagged window above 5 uA reads 5 uA.
+
+After 6 uA until 60 us and then 2 uA (windows of 50 us), overload was last high 4.6 us
+after the step, and the counts ran at the 2 uA rate from 4.9 us after it. The windows read
+249, 135, 100 and 101 counts against 100 each at 2 uA throughout: the first two windows
+together hold 384 counts against the 6 uA and 2 uA charge of about 427 pC, so about 43
+counts were lost to the sag while out sat at its rail.
+
+A burst is flagged when the comparator stays high for 16 decisions, and it stays high
+until the burst's excess over 5 uA has been counted, so the flag depends on the burst's
+charge more than on its length. On a 1 uA current:
+
+.. list-table:: Bursts on 1 uA (model, typical, two windows of 100 us)
+   :header-rows: 1
+
+   * - burst
+     - 65 pF: flagged, counts lost
+     - 9 pF: flagged, counts lost
+   * - 6 uA for 1 us
+     - no, 0
+     - no, 0
+   * - 6 uA for 2 us
+     - no, 0
+     - no, 0
+   * - 6 uA for 3 us
+     - yes, 0
+     - yes, 0
+   * - 6 uA for 6 us
+     - yes, 0
+     - yes, 1
+   * - 10 uA for 1 us
+     - no, 0
+     - no, 0
+   * - 10 uA for 2 us
+     - yes, 0
+     - yes, 3
+   * - 10 uA for 4 us
+     - yes, 4
+     - yes, 11
+   * - 10 uA for 6 us
+     - yes, 9
+     - yes, 20
+
+An unflagged burst lost no count in these runs, because its charge beyond full scale stays
+on Cf and Cs and is counted afterwards; the loss comes with a deep sag, sooner with a small
+Cs. The counts lost are within one count of quantisation. The model holds the injection
+residual of 65 pF at every Cs, and clamps sum at -0.6 V, where the junctions on it conduct
+(see "What the model leaves out" in the design notes).
+
+.. list-table:: Behaviour out of range
+   :header-rows: 1
+
+   * - condition
+     - what happens
+     - from
+   * - current above 5 uA
+     - one count every two clocks; overload and window_overload high; the reading is
+       5 uA and the excess is counted after the overload, less what a deep sag loses
+     - model, above
+   * - current into iin (positive)
+     - no counts; out goes to its lower rail and sum rises with the charge taken in. The
+       charge must be made up before counts resume: -1 uA for 50 us and then 1 uA gave 5
+       counts in the first 100 us window against 100. In the model sum is not bounded
+       upward (4.4 V after 100 us at -1 uA), which the circuit would not follow; a reset
+       clears the state
+     - model, `make overload-sweep`; circuit behaviour above the OTA's range not simulated
+   * - clock stopped
+     - the sequencer stops where it is. Stopped in integrate, the chamber's charge goes on
+       into Cf and Cs and out walks to its rail; stopped in an inject clock, the plates
+       stay at vchg and S2 stays closed. No window ends. rst_n low resets the logic at
+       once without a clock, and the release then needs 26 running clocks
+     - rtl/hc_sequencer.sv and rtl/hc_window.sv; not simulated
+   * - window_len = 0
+     - the converter runs, and the window counter starts no window and gives no result
+       until the next restart (a reset or an isolate change) with a window_len above 0;
+       a new window_len is taken only when a window starts
+     - logic bench case window_len_zero and the window counter's test
+   * - isolate while a window runs
+     - the window is discarded, and the converter passes through a reset hold
+     - Modes above
 
 Noise
 -----
@@ -530,12 +1008,15 @@ converter's resolution is set by counting, not by noise.
 Limits of this datasheet
 ------------------------
 
-vcm, vchg, vth and the clock come from outside through the bench's source impedances; no
-pad, ESD protection or second channel is part of the IP yet, and the stock analog pad of the
-kit would leak far more than the 10 pA low end. Noise is an estimate, as above. The logic's
-routed layout was checked by the router and the flow's antenna check in CI; the kit's
-KLayout DRC (without density and extra rules) was run on it once by hand with no error, and
-no LVS was run. The power figure leaves out the external clock driver's charge into the
-logic's 124 clock pins (7 uW at typical, printed by the power bench as p_clock_pin_mw),
-since the clock comes from outside, and its logic part runs a window end every five
-clocks, far more often than any real use.
+No pad, ESD protection or second channel is part of the IP yet, and the stock analog pad of
+the kit would leak far more than the 10 pA low end (see Features). The benches feed vcm,
+vchg and vth through 50 ohm with 100 nF, except the reference_step row, which uses 500 ohm
+with 300 pF; no run has a reference ramping at power-up. Only the summing-node core is
+drawn; the other analog blocks are schematics with estimated wire loads, and the analog
+part and the logic are joined by no layout. Noise is an estimate, as above. The logic's
+routed layout was checked in CI by the router and the flow's antenna check; the kit's
+KLayout DRC was run on it once outside CI, without the density and extra rules, and found
+no violation, and no LVS was run. The power row leaves out the external clock driver's
+charge into the logic's 124 clock pins (7 uW at typical, printed by the power bench as
+p_clock_pin_mw), since the clock comes from outside, and its logic part runs a window end
+every five clocks, far more often than any real use.

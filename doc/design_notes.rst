@@ -762,7 +762,7 @@ Noise read on the wrong node
    the recharge state, nearly three times the 60 uV of kT/C on 1.15 pF, because the left
    plates' own kT/C on their parasitic to the substrate rode on it. The charge that a count
    keeps is set by the voltage across the array, so tb/noise.sp now reads the right plate
-   against the base's left plate: 67 uV when S1 opens and 87 uV when S2 opens, 126 aC a
+   against the base's left plate: 67 uV when S1 opens and 87 uV when S2 opens, 126.7 aC a
    count (`make noise`, typical, extracted core).
 
 Logic through the OpenROAD flow
@@ -772,8 +772,8 @@ Logic through the OpenROAD flow
    it (`signoff sim` of the flow bench, four runs, the same database each time), the worst
    setup slack was 7.81 ns, set by the 10 ns bound on rst_n into the window counter's
    resets, and the worst hold slack 0.125 ns at the fast corner. The router and the final
-   antenna check reported no violation, and the kit's KLayout DRC (without density and
-   extra rules, run once by hand) found none. The window counter's flops clear on rst_n
+   antenna check reported no violation, and the kit's KLayout DRC, run once outside CI
+   without the density and extra rules, found none. The window counter's flops clear on rst_n
    directly, which is safe only because rst_int stays high for at least 26 clocks after a
    release; the SDC's exception on rst_n rests on that. A run takes 4.7 to 5.8
    CPU-minutes on one core, about 80 % of it in detailed routing.

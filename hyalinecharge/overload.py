@@ -18,6 +18,7 @@ BURST_UA = (6.0, 10.0)
 BURST_US = (1.0, 2.0, 3.0, 3.2, 4.0, 6.0)
 BURST_BASE = 1e-6
 BURST_AT = 30e-6
+BURST_CS = (65e-12, 9e-12)
 
 
 class ModelError(Exception):
@@ -120,18 +121,20 @@ def recovery(binary, params, code, folder):
 def bursts(binary, params, code):
     """Bursts on 1 uA: the window's flag and the counts lost against the charge."""
     window, windows = 100e-6, 2
-    base, _, _ = run_model(binary, params, code, BURST_BASE, window, windows)
-    charge = BURST_BASE * window * windows / sum(base)
     rows = []
-    for amplitude_ua in BURST_UA:
-        for length_us in BURST_US:
-            steps = [(BURST_AT, amplitude_ua * 1e-6), (BURST_AT + length_us * 1e-6, BURST_BASE)]
-            counts, flags, _ = run_model(binary, params, code, BURST_BASE, window, windows,
-                                         steps=steps)
-            extra = (amplitude_ua * 1e-6 - BURST_BASE) * length_us * 1e-6 / charge
-            rows.append({"amplitude_ua": amplitude_ua, "length_us": length_us,
-                         "flag": flags[0], "extra": extra,
-                         "lost": sum(base) + extra - sum(counts)})
+    for cs in BURST_CS:
+        base, _, _ = run_model(binary, params, code, BURST_BASE, window, windows, cs=cs)
+        charge = BURST_BASE * window * windows / sum(base)
+        for amplitude_ua in BURST_UA:
+            for length_us in BURST_US:
+                steps = [(BURST_AT, amplitude_ua * 1e-6),
+                         (BURST_AT + length_us * 1e-6, BURST_BASE)]
+                counts, flags, _ = run_model(binary, params, code, BURST_BASE, window,
+                                             windows, steps=steps, cs=cs)
+                extra = (amplitude_ua * 1e-6 - BURST_BASE) * length_us * 1e-6 / charge
+                rows.append({"cs_pf": cs * 1e12, "amplitude_ua": amplitude_ua,
+                             "length_us": length_us, "flag": flags[0], "extra": extra,
+                             "lost": sum(base) + extra - sum(counts)})
     return rows
 
 
@@ -165,7 +168,8 @@ def report(steady_rows, window, recovered, burst_rows, reverse_rows):
         f"bursts on {BURST_BASE * 1e6:g} uA from {BURST_AT * 1e6:g} us, two windows of 100 us",
     ]
     for row in burst_rows:
-        lines.append(f"  {row['amplitude_ua']:4.1f} uA for {row['length_us']:3.1f} us: "
+        lines.append(f"  {row['cs_pf']:g} pF, {row['amplitude_ua']:4.1f} uA for "
+                     f"{row['length_us']:3.1f} us: "
                      f"window flag {row['flag']}, {row['extra']:.1f} counts of extra charge, "
                      f"{row['lost']:.1f} counts lost")
     reverse_rows, back = reverse_rows
