@@ -389,9 +389,9 @@ is not.
      - besides V_ref, a drift of vcm within a window moves (Cf + Cs) x delta vcm, 67 fC a
        mV at 65 pF: about 0.7 % a mV of a window of 100 fA over 100 s (10 pC), 0.067 % a
        mV of 10 pA over 10 s
-     - in integrate only the parasitics' share, C_par x V_ref a count (0.41 uA out of the IP at
-       4 uA); in reset and isolate the chamber's current through Sp (0.50 uA at
-       0.5 uA)
+     - in integrate only the parasitics' share, C_par x V_ref a count (0.41 uA out of
+       the IP at 4 uA); in reset and isolate the chamber's current through Sp (0.50 uA
+       at 0.5 uA)
      - as vchg; S1 and the plates' switches must take vcm from one point
    * - vth
      - 2.0 V +- 50 mV
@@ -418,8 +418,9 @@ with 1 nF and -0.15 % with 100 nF, while 100 ohm stayed within 0.04 % with any C
 The row reference_step runs the converter at typical (convert_ref bench, tb/convert.sp
 with r_ref = 500 ohm and c_ref = 300 pF on each of vcm, vchg and vth in place of the
 benches' 50 ohm and 100 nF) and holds the reference that the plates take, vchg - vcm as
-inj falls, at 4 uA against 0.5 uA within +-0.2 %, the I R bound above. In that run (`signoff sim signoff/hyalinecharge.toml convert_ref --corner typical`,
-schematic with the extracted core) the plates took 2.20 mV less than the source's 1.000 V
+inj falls, at 4 uA against 0.5 uA within +-0.2 %, the I R bound above. In that run
+(`signoff sim signoff/hyalinecharge.toml convert_ref --corner typical`, schematic with the
+extracted core) the plates took 2.20 mV less than the source's 1.000 V
 at 0.5 uA and 2.76 mV less at 4 uA, -0.057 % from 0.5 to 4 uA. Most of the 2.2 mV is each
 count's own dip (1 pC on 300 pF, 3.3 mV, partly restored through 500 ohm by the end of the
 inject clock), which is the same at every rate and is trimmed out. The charge per count
@@ -649,10 +650,25 @@ as the convert bench.
      - 0.5 uA
      - 4 uA
      - 4 uA against 0.5 uA
-@@CS_ROWS@@
+   * - 9 pF
+     - 1.0052 pC
+     - 1.0109 pC
+     - 0.57 %
+   * - 22 pF
+     - 1.0047 pC
+     - 1.0102 pC
+     - 0.55 %
+   * - 65 pF
+     - 1.0057 pC
+     - 1.0104 pC
+     - 0.47 %
 
-A part is trimmed with its chamber's capacitance on iin (see Trim), so only the difference
-between the trim's Cs and the chamber's enters its error.
+From 9 to 65 pF the charge moves by 0.1 % at most at either current, far less than the
+0.7 % that the plan's single-pole estimate of the injection residual gave, and the step
+from 0.5 to 4 uA falls from 0.57 to 0.47 %. The 65 pF run, with the probe trace saved,
+repeats the CI run of fa67b1b to all printed digits (1.0057 pC, 0.4723 %). A part is
+trimmed with its chamber's capacitance on iin (see Trim), so only the difference between
+the trim's Cs and the chamber's enters its error.
 
 .. list-table:: Trimmed charge per count against temperature, typical process, code 15, 0.5 uA (`make drift`)
    :header-rows: 1
@@ -676,14 +692,50 @@ between the trim's Cs and the chamber's enters its error.
    * - supply
      - at 0.5 uA
      - at 4 uA
-@@POWER_ROWS@@
+   * - vdda
+     - 0.824 mW
+     - 0.809 mW
+   * - vddd, level shifters and the kit buffers only
+     - 0.04 uW
+     - 0.32 uW
 
 The convert bench runs the sequencer as co-simulated logic, so the vddd figure above holds
 only the level shifters and the four kit buffers that stand in for the logic's outputs,
 not the logic itself. The power bench's row (0.845 mW at 4 uA, with the logic at
 transistor level) gives both supplies together.
 
-@@MISC_ROWS@@
+.. list-table:: Other figures at typical
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - summing-node leakage in the integrate state, 27 C, positive as charge taken from
+       the node
+     - 2.76 fA
+     - `make leak-typical`, extracted core
+   * - the same with the typical process at 55 C
+     - 7.71 fA
+     - the same run, at the leakage_slow_hot row's temperature
+   * - iin against vcm while integrating, 0.5 uA and 4 uA
+     - -1.5 mV and -12.2 mV
+     - `make cs-sweep`, 65 pF
+   * - mean current into vchg, 0.5 uA and 4 uA
+     - 0.55 uA and 4.43 uA
+     - the same
+   * - mean current into vcm while integrating, 0.5 uA and 4 uA
+     - -0.054 uA and -0.42 uA (out of the IP)
+     - the same
+   * - current into vcm in reset, 0.5 uA drawn from iin
+     - 0.50 uA
+     - the same
+   * - peak current of the vchg and vcm pins
+     - 0.35 mA and 0.18 mA
+     - the same
+
+iin sits below vcm by the chamber's current through Sin's on-resistance (about 3 kohm), so
+a chamber whose bias is referred to vcm sees 12 mV less at 4 uA. The OTA's input offset
+(30 uV at typical in the model bench's parameters) adds to it.
 
 Error budget of the trimmed charge
 ----------------------------------
@@ -706,7 +758,7 @@ iin and run inside the operating conditions, each with the run that sizes it.
      - +-0.24 %: 4 uA reads 0.43 to 0.52 % above 0.5 uA, and the trim at 2.25 uA splits it
      - charge_step rows
    * - Cs between the trim and use
-     - none with the chamber's own Cs on iin during the trim; @@BUDGET_CS@@ if a part
+     - none with the chamber's own Cs on iin during the trim; within 0.1 % (0.05 % at 0.5 uA, 0.05 % at 4 uA) if a part
        trimmed at 65 pF ran with 9 pF
      - `make cs-sweep`
    * - temperature, -15 to 55 C after the trim at 27 C
@@ -741,8 +793,8 @@ Transfer curve and linearity
 
 The count-derived current against the true current from 1 pA to 4 uA, from the
 real-number model with the trimmed code and the extracted leakage, over 10 s windows
-(circles) and 100 s windows from 1 pA to 10 nA (open squares). The error at low currents is mostly the trim's
-residual, with quantisation below 100 pA. At high currents the gain-bandwidth of the OTA
+(circles) and 100 s windows from 1 pA to 10 nA (open squares). The error at low currents
+is mostly the trim's residual, with quantisation below 100 pA. At high currents the gain-bandwidth of the OTA
 adds charge to each count.
 
 The model runs the real sequencer and window counter in Verilator around a real-number
@@ -982,7 +1034,7 @@ count is C_array times the noise across the array at the two openings.
 
 .. noise table: generated by doc/datasheet.py, do not edit by hand
 
-Estimates of the `make noise` run of the decks and core of commit fa67b1b (typical, 65 pF, extracted core):
+Estimates of the `make noise` run of the decks and core of commit ad203b4 (typical, 65 pF, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -994,7 +1046,7 @@ Estimates of the `make noise` run of the decks and core of commit fa67b1b (typic
    * - noise across the array when S2 opens (inject)
      - 87 uV rms
    * - charge noise of one count
-     - 127 aC rms, 0.0127 % of 1 pC
+     - 126.7 aC rms, 0.0127 % of 1 pC
    * - relative noise of a window of N counts
      - 1.27e-04 / sqrt(N): 1.3e-05 at 10 pA over 10 s
    * - summing node while integrating (moves only when a count falls)

@@ -815,6 +815,72 @@ Replayed comparator
    A PWL copy of every recorded point cost about 70 time points an edge. Each edge is now one
    ramp between its 10 % and 90 % crossings.
 
+Datasheet runs
+--------------
+
+Runs made for the datasheet's requirements, power-up and characterisation. Figures are
+from `signoff sim` on the schematic with the extracted core and the sequencer
+co-simulated, one run at a time in each command and at most two commands at once, on a
+day when the machine was shared with other simulations. CPU times are from `time -v` of
+each command.
+
+The reference on a chip
+   The reference_step row runs convert with 500 ohm and 300 pF on each reference
+   (convert_ref bench) and reads vchg - vcm at the moment inj falls. At typical: 2.20 mV
+   below 1.000 V at 0.5 uA and 2.76 mV at 4 uA, -0.057 % from 0.5 to 4 uA against the
+   +-0.2 % of its row; the charge per count read 1.0036 and 1.0077 pC (0.41 % apart,
+   against 0.47 % with 50 ohm and 100 nF). Each count's own dip (1 pC on 300 pF) is most of
+   the 2.2 mV and is the same at every rate. With 300 pF, R x C_dec is 150 ns, close to the
+   250 ns between counts at 4 uA, so the plates do not yet see the full I R: a larger
+   decoupling at 500 ohm would move the figure toward the -0.175 % of I R / V_ref, which
+   the row's limit still covers. The run took 457 CPU-s (7.6 CPU-minutes).
+
+   The probe trace (probe=1) saves the resistors' and capacitors' currents of the
+   references and the supply sources' currents; it changes nothing that the other rows
+   simulate, since ngspice's save list does not move the time steps. vchg delivered
+   4.38 uA at 4 uA, 0.38 uA above the chamber's current: the left plates' parasitics are
+   charged from vcm to vchg at every count and given back to vcm, which took 0.41 uA out of
+   the IP.
+
+Power-up at the corners and in the second order
+   powerup at slow_cold with 65 pF read 1.1052 pC (45 counts, bound 0.39 %), at fast_hot
+   with 9 pF 0.9195 pC (54 counts, bound 0.31 %). With vddd rising from 0 V at 10 us over
+   1 us, after vdda's ramp, typical with 65 pF read 1.0132 pC, the same as with vddd up from
+   the start (1.0132 pC in the CI run of fa67b1b); slow_cold with 65 pF and fast_hot with
+   9 pF in that order gave the same figures as in the first order within 2e-6 pC. The reset
+   hold starts only when the logic's rst_n is released at 12 us, so whatever the switches
+   did while vddd was down is undone before integrate begins. One run took 323 to 397
+   CPU-s here, against 144 to 162 CPU-s for the typical runs of the CI run of fa67b1b; the
+   typical run in the second order took 339 CPU-s, so the machine was about 2.1 times
+   slower than on that day, and the three new rows add about 2.6 to 3.2 CPU-minutes each
+   at that day's speed.
+
+   `signoff sim ... powerup --corner slow_cold --at csrc=65p` also ran the powerup_vddd_late
+   row's t_ddd = 10u at that corner, since `--at` overrides the parameters of each row's
+   own combinations rather than replacing them. That is how the second order came to run at
+   the two extreme corners; `--at t_ddd=10u` with it runs one case alone.
+
+The flag and the runs at high current
+   The plan and the earlier datasheet gave overload from about 4.65 uA and a longest run of
+   about 5 injections at 4 uA, from no run. The model's sweep (`make overload-sweep`,
+   typical, 65 pF) gives a longest run of 3 at 4 uA, 7 at 4.65 uA and 12 at 4.8 uA, and the
+   flag from between 4.8 and 4.9 uA. A burst above 5 uA that lasts under 16 decisions
+   (3.2 us) can still be flagged, because the comparator stays high until the burst's excess
+   has been counted: 6 uA for 3 us and 10 uA for 2 us were flagged, 6 uA for 2 us and 10 uA
+   for 1 us were not. The datasheet now states what the model gives.
+
+The kit's gate rating and 3.6 V
+   The kit's process specification rates the hv MOS gate at 3.3 V (sections 2.4 and 2.5),
+   while the specification runs vdda to 3.6 V, where the up-shifters' latches and the
+   drivers put the whole vdda across hv gates. Every corner simulates 3.6 V, but the kit's
+   documents give no lifetime there; the datasheet says so beside its ratings.
+
+Leakage at 27 C
+   `make leak-typical` (leak bench at typical, extracted core) gave 2.76 fA at 27 C, and
+   7.71 fA with the typical process at 55 C (the leakage_slow_hot row's temperature).
+
+@@NOTES_MORE@@
+
 CPU time of the benches
 -----------------------
 
