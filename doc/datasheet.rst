@@ -639,7 +639,7 @@ Characterisation outside CI
 These runs are too long for CI. Each is a make target that runs `signoff sim` into its own
 folder under build/long, on the schematic with the extracted core and the sequencer
 co-simulated, at most two simulations at once. They were made once, on the decks and core
-of @@COMMIT@@, with the machine shared with other simulations. The 0.5 uA runs stop at the
+of commit 31bdb07, with the machine shared with other simulations. The 0.5 uA runs stop at the
 current step (t_stop = 29.5 us, at least 10 counts); their figures use the same measurement
 as the convert bench.
 
@@ -676,7 +676,20 @@ the trim's Cs and the chamber's enters its error.
    * - temperature
      - charge per count
      - against 27 C
-@@DRIFT_ROWS@@
+   * - -15 C
+     - 0.99426 pC
+     - -0.040 %
+   * - 27 C
+     - 0.99466 pC
+     -
+   * - 55 C
+     - 0.99489 pC
+     - +0.023 %
+
+The 27 C run repeats the trim bench's figure at typical (0.9947 pC at code 15). The
+drift is that of the whole converter with the typical models at both ends of the
+temperature range: the MIM capacitance's 3.6 ppm/K (process specification, section 2.12),
+the switches' charge and the OTA's gain-bandwidth together.
 
 .. list-table:: Supply sensitivity, typical, 27 C, code 15, 0.5 uA (`make supply`)
    :header-rows: 1
@@ -684,7 +697,25 @@ the trim's Cs and the chamber's enters its error.
    * - supply
      - charge per count
      - against nominal
-@@SUPPLY_ROWS@@
+   * - nominal (vdda 3.3 V, vddd 1.2 V)
+     - 0.99466 pC
+     -
+   * - vdda 3.0 V
+     - 0.99508 pC
+     - +0.042 %
+   * - vdda 3.6 V
+     - 0.99433 pC
+     - -0.033 %
+   * - vddd 1.08 V
+     - 0.99466 pC
+     - 0.000 %
+   * - vddd 1.32 V
+     - 0.99465 pC
+     - -0.001 %
+
+vdda's power at 0.5 uA in the same runs: 0.731 mW at 3.0 V, 0.824 mW at 3.3 V and 0.925 mW
+at 3.6 V. In the analog part vddd reaches only the level shifters, so it moves the charge
+by nothing measurable.
 
 .. list-table:: Power of each supply, typical, code 16, 65 pF (probe trace of `make cs-sweep`)
    :header-rows: 1
@@ -762,10 +793,10 @@ iin and run inside the operating conditions, each with the run that sizes it.
        trimmed at 65 pF ran with 9 pF
      - `make cs-sweep`
    * - temperature, -15 to 55 C after the trim at 27 C
-     - @@BUDGET_DRIFT@@
+     - -0.040 to +0.023 % at the typical process (0.5 uA)
      - `make drift`
    * - supplies within their ranges
-     - @@BUDGET_SUPPLY@@
+     - -0.033 to +0.042 % (vdda); vddd none within 0.001 %
      - `make supply`
    * - V_ref drift after the trim
      - +-0.1 % for +-1 mV
@@ -780,7 +811,7 @@ iin and run inside the operating conditions, each with the run that sizes it.
      - 0.013 % rms a count, less over a window
      - `make noise`
    * - sum of the magnitudes
-     - @@BUDGET_SUM@@
+     - 1.2 % (0.55 + 0.24 + 0.1 + 0.04 + 0.04 + 0.1 + 0.09 + 0.01 + 0.01)
      - against +-2 %
 
 The trimmed rows of the electrical table measure the first two terms and the corners'

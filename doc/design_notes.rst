@@ -879,7 +879,18 @@ Leakage at 27 C
    `make leak-typical` (leak bench at typical, extracted core) gave 2.76 fA at 27 C, and
    7.71 fA with the typical process at 55 C (the leakage_slow_hot row's temperature).
 
-@@NOTES_MORE@@
+Charge against Cs, temperature and supplies
+   `make cs-sweep` (convert_ref with 50 ohm and 100 nF and the probe, typical, code 16)
+   gave 1.0052, 1.0047 and 1.0057 pC at 0.5 uA and 1.0109, 1.0102 and 1.0104 pC at 4 uA
+   with 9, 22 and 65 pF: 0.1 % at most between them, where the plan's single-pole estimate
+   of the injection residual gave about 0.7 % (the residual does not follow that estimate,
+   see "Injection into a held node reads high"). The 65 pF run repeats the CI run of
+   fa67b1b to every printed digit (1.0057 pC, 0.4723 %), so the probe's saved currents
+   change nothing. `make drift` (0.5 uA alone, code 15, typical models) gave 0.99426,
+   0.99466 and 0.99489 pC at -15, 27 and 55 C, and `make supply` 0.99508 and 0.99433 pC at
+   vdda 3.0 and 3.6 V and 0.99466 and 0.99465 pC at vddd 1.08 and 1.32 V. The three make
+   targets took 1297, 496 and 666 CPU-s: a full convert run about 430 CPU-s and a 0.5 uA
+   run about 165 CPU-s on this day.
 
 CPU time of the benches
 -----------------------
