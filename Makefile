@@ -17,7 +17,7 @@ MODEL := build/model
 FLOW_WORK := build/flow
 
 .PHONY: build sizing sim block test signoff clean layout layout-png reset-hold noise flow flow-png \
-	cs-sweep drift supply leak-typical overload-sweep datasheet-runs
+	cs-sweep drift supply leak-typical overload-sweep reference-sweep datasheet-runs
 
 build: $(RTL)/hc_sequencer.vvp $(RTL)/hc_logic.syn.spice layout $(MODEL)/hc_cfc_bench
 
@@ -93,11 +93,16 @@ LONG := build/long
 MODEL_PARAMS ?= tests/cases/model_typical.params
 LOW_RUN := --corner typical --samples 0 -j 2 --at code=15 --at probe=1 --at t_stop=29.5u
 
-datasheet-runs: cs-sweep drift supply leak-typical overload-sweep
+datasheet-runs: cs-sweep drift supply leak-typical overload-sweep reference-sweep
 
 cs-sweep: build
 	signoff sim $(CONFIG) convert_ref --corner typical --samples 0 -j 2 --at csrc=9p,22p,65p \
 		--at r_ref=50 --at c_ref=100n --at probe=1 --out $(LONG)/cs_sweep
+
+# the reference row's case with the board's large decoupling behind 500 ohm and 1 kohm
+reference-sweep: build
+	signoff sim $(CONFIG) convert_ref --corner typical --samples 0 -j 2 --at r_ref=500,1k \
+		--at c_ref=100n --at probe=1 --out $(LONG)/reference_sweep
 
 drift: build
 	signoff sim $(CONFIG) convert_low $(LOW_RUN) --at temp=-15,27,55 --out $(LONG)/drift

@@ -385,7 +385,8 @@ is not.
        its 1 pC within the inject clock, up to 0.35 mA from the pin's decoupling
      - R under 500 ohm at any decoupling, or R x C_dec well under one clock (about 30 ns)
    * - vcm
-     - 1.5 V; drift within a window under 0.15 mV for 0.1 % at 100 fA over 100 s
+     - 1.5 V; drift within a window under 1.5 mV for 0.1 % at 10 pA over 10 s, and
+       under 0.15 mV at 100 fA over 100 s
      - besides V_ref, a drift of vcm within a window moves (Cf + Cs) x delta vcm, 67 fC a
        mV at 65 pF: about 0.7 % a mV of a window of 100 fA over 100 s (10 pC), 0.067 % a
        mV of 10 pA over 10 s
@@ -411,8 +412,9 @@ decoupling. With a large C_dec (R x C_dec well over the 250 ns between counts at
 plates see vchg at its mean, V_ref - I R, so the charge moves by I R / V_ref with the
 chamber current: 0.175 % from 0.5 to 4 uA at 500 ohm, and 0.09 % from the trim current
 2.25 uA to 4 uA. With a small C_dec the plates see the settled value only if R x C_dec is
-well under a clock. A larger decoupling does not help against R: in a design-review
-estimate, 1 kohm moved the charge by -0.035 % from 2.25 to 4 uA with 100 pF, but by -0.16 %
+well under a clock. A larger decoupling does not help against R: in the estimate of the
+design review ("Review of the timed windows, the supply requirements and the order of
+later work", id T3), 1 kohm moved the charge by -0.035 % from 2.25 to 4 uA with 100 pF, but by -0.16 %
 with 1 nF and -0.15 % with 100 nF, while 100 ohm stayed within 0.04 % with any C_dec.
 
 The row reference_step runs the converter at typical (convert_ref bench, tb/convert.sp
@@ -420,8 +422,8 @@ with r_ref = 500 ohm and c_ref = 300 pF on each of vcm, vchg and vth in place of
 benches' 50 ohm and 100 nF) and holds the reference that the plates take, vchg - vcm as
 inj falls, at 4 uA against 0.5 uA within +-0.2 %, the I R bound above. In that run
 (`signoff sim signoff/hyalinecharge.toml convert_ref --corner typical`, schematic with the
-extracted core) the plates took 2.20 mV less than the source's 1.000 V
-at 0.5 uA and 2.76 mV less at 4 uA, -0.057 % from 0.5 to 4 uA. Most of the 2.2 mV is each
+extracted core) the plates took 2.20 mV less than the source's 1.000 V at 0.5 uA and
+2.76 mV less at 4 uA, -0.057 % from 0.5 to 4 uA. Most of the 2.2 mV is each
 count's own dip (1 pC on 300 pF, 3.3 mV, partly restored through 500 ohm by the end of the
 inject clock), which is the same at every rate and is trimmed out. The charge per count
 read 1.0036 pC at 0.5 uA and 1.0077 pC at 4 uA, 0.41 % apart against 0.47 % with the
