@@ -93,16 +93,19 @@ LONG := build/long
 MODEL_PARAMS ?= tests/cases/model_typical.params
 LOW_RUN := --corner typical --samples 0 -j 2 --at code=15 --at probe=1 --at t_stop=29.5u
 
+# reference-sweep goes last: its 1 kohm case misses the reference row's limit, which
+# is the point of it, so signoff exits non-zero there
 datasheet-runs: cs-sweep drift supply leak-typical overload-sweep reference-sweep
 
 cs-sweep: build
 	signoff sim $(CONFIG) convert_ref --corner typical --samples 0 -j 2 --at csrc=9p,22p,65p \
 		--at r_ref=50 --at c_ref=100n --at probe=1 --out $(LONG)/cs_sweep
 
-# the reference row's case with the board's large decoupling behind 500 ohm and 1 kohm
+# The reference row's case with a decoupling large against the counts' spacing: R x C_dec
+# of 1 and 2 us, which still settles within the run (100 nF behind 500 ohm does not).
 reference-sweep: build
 	signoff sim $(CONFIG) convert_ref --corner typical --samples 0 -j 2 --at r_ref=500,1k \
-		--at c_ref=100n --at probe=1 --out $(LONG)/reference_sweep
+		--at c_ref=2n --at probe=1 --out $(LONG)/reference_sweep
 
 drift: build
 	signoff sim $(CONFIG) convert_low $(LOW_RUN) --at temp=-15,27,55 --out $(LONG)/drift

@@ -414,8 +414,9 @@ chamber current: 0.175 % from 0.5 to 4 uA at 500 ohm, and 0.09 % from the trim c
 2.25 uA to 4 uA. With a small C_dec the plates see the settled value only if R x C_dec is
 well under a clock. A larger decoupling does not help against R: in the estimate of the
 design review ("Review of the timed windows, the supply requirements and the order of
-later work", id T3), 1 kohm moved the charge by -0.035 % from 2.25 to 4 uA with 100 pF, but by -0.16 %
-with 1 nF and -0.15 % with 100 nF, while 100 ohm stayed within 0.04 % with any C_dec.
+later work", id T3), 1 kohm moved the charge by -0.035 % from 2.25 to 4 uA with 100 pF,
+but by -0.16 % with 1 nF and -0.15 % with 100 nF, while 100 ohm stayed within 0.04 % with
+any C_dec.
 
 The row reference_step runs the converter at typical (convert_ref bench, tb/convert.sp
 with r_ref = 500 ohm and c_ref = 300 pF on each of vcm, vchg and vth in place of the
@@ -423,15 +424,42 @@ benches' 50 ohm and 100 nF) and holds the reference that the plates take, vchg -
 inj falls, at 4 uA against 0.5 uA within +-0.2 %, the I R bound above. In that run
 (`signoff sim signoff/hyalinecharge.toml convert_ref --corner typical`, schematic with the
 extracted core) the plates took 2.20 mV less than the source's 1.000 V at 0.5 uA and
-2.76 mV less at 4 uA, -0.057 % from 0.5 to 4 uA. Most of the 2.2 mV is each
-count's own dip (1 pC on 300 pF, 3.3 mV, partly restored through 500 ohm by the end of the
-inject clock), which is the same at every rate and is trimmed out. The charge per count
-read 1.0036 pC at 0.5 uA and 1.0077 pC at 4 uA, 0.41 % apart against 0.47 % with the
-board's reference in the CI run of fa67b1b. The same run gives the currents of the table:
-vchg delivers 4.38 uA on average at 4 uA, above the chamber's 4 uA by what charges the left
+2.76 mV less at 4 uA, -0.057 % from 0.5 to 4 uA. Most of the 2.2 mV is each count's own
+dip (1 pC on 300 pF, 3.3 mV, partly restored through 500 ohm by the end of the inject
+clock), which is the same at every rate and is trimmed out. The charge per count read
+1.0036 pC at 0.5 uA and 1.0077 pC at 4 uA, 0.41 % apart against 0.47 % with the board's
+reference in the CI run of fa67b1b. The same run gives the currents of the table: vchg
+delivers 4.38 uA on average at 4 uA, above the chamber's 4 uA by what charges the left
 plates' parasitics from vcm to vchg at each count, and vcm takes that back (0.41 uA out of
 the IP). The peaks are 0.35 mA (vchg) and 0.18 mA (vcm) from the pins' decoupling within
 each inject clock.
+
+With a larger decoupling the plates move toward the full I R (`make reference-sweep`,
+typical, 2 nF, so that R x C_dec of 1 and 2 us spans several counts and still settles
+within the run):
+
+.. list-table:: Reference through R with 2 nF on chip (typical, `make reference-sweep`)
+   :header-rows: 1
+
+   * - R
+     - vchg - vcm at the plates, 0.5 uA and 4 uA
+     - 4 uA against 0.5 uA
+     - charge per count, 0.5 uA and 4 uA
+     - against the row's +-0.2 %
+   * - 500 ohm
+     - 0.65 and 2.44 mV low
+     - -0.179 %
+     - 1.0052 and 1.0081 pC
+     - met
+   * - 1 kohm
+     - 1.43 and 4.47 mV low
+     - -0.305 %
+     - 1.0044 and 1.0061 pC
+     - missed, as the bound predicts
+
+So 500 ohm reaches the stated bound's -0.175 %, and 1 kohm breaks it (-0.35 % when
+settled; its 2 us settled only in part within the 12 us at 4 uA). A run with 100 nF would
+need far more than the bench's 42.5 us to settle and was not used.
 
 Electrical characteristics
 --------------------------
@@ -641,8 +669,8 @@ Characterisation outside CI
 These runs are too long for CI. Each is a make target that runs `signoff sim` into its own
 folder under build/long, on the schematic with the extracted core and the sequencer
 co-simulated, at most two simulations at once. They were made once, on the decks and core
-of commit 31bdb07, with the machine shared with other simulations. The 0.5 uA runs stop at the
-current step (t_stop = 29.5 us, at least 10 counts); their figures use the same measurement
+of commit 31bdb07, with the machine shared with other simulations. The 0.5 uA runs stop at
+the current step (t_stop = 29.5 us, at least 10 counts); their figures use the same measurement
 as the convert bench.
 
 .. list-table:: Charge per count against Cs, typical, code 16 (`make cs-sweep`)
@@ -791,8 +819,8 @@ iin and run inside the operating conditions, each with the run that sizes it.
      - +-0.24 %: 4 uA reads 0.43 to 0.52 % above 0.5 uA, and the trim at 2.25 uA splits it
      - charge_step rows
    * - Cs between the trim and use
-     - none with the chamber's own Cs on iin during the trim; within 0.1 % (0.05 % at 0.5 uA, 0.05 % at 4 uA) if a part
-       trimmed at 65 pF ran with 9 pF
+     - none with the chamber's own Cs on iin during the trim; within 0.1 % (-0.05 % at
+       0.5 uA, +0.05 % at 4 uA) if a part trimmed at 65 pF ran with 9 pF
      - `make cs-sweep`
    * - temperature, -15 to 55 C after the trim at 27 C
      - -0.040 to +0.023 % at the typical process (0.5 uA)

@@ -842,6 +842,18 @@ The reference on a chip
    charged from vcm to vchg at every count and given back to vcm, which took 0.41 uA out of
    the IP.
 
+A large decoupling that does not settle within the run
+   The first reference sweep put 100 nF behind 500 ohm and 1 kohm to show the full I R of
+   a large decoupling, and read +0.007 % and -0.011 % from 0.5 to 4 uA where I R / V_ref
+   gives -0.175 % and -0.35 %. With R x C_dec of 50 and 100 us the decoupling was still
+   moving from the start of the run (vchg 1.27 and 1.48 mV low already at 0.5 uA, against
+   I R of 0.25 and 0.5 mV) and took only a small part of the step within the 13 us at
+   4 uA. The sweep now uses 2 nF (R x C_dec of 1 and 2 us, several counts at 4 uA, and
+   settled or nearly so within the run): -0.179 % at 500 ohm, met against the reference
+   row's +-0.2 %, and -0.305 % at 1 kohm, missed, where I R / V_ref gives -0.175 and
+   -0.35 % (`make reference-sweep`, 879 CPU-s for both). The 100 nF steady state rests
+   on the I R argument alone.
+
 Power-up at the corners and in the second order
    powerup at slow_cold with 65 pF read 1.1052 pC (45 counts, bound 0.39 %), at fast_hot
    with 9 pF 0.9195 pC (54 counts, bound 0.31 %). With vddd rising from 0 V at 10 us over
