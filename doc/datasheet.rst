@@ -694,7 +694,7 @@ as the convert bench.
      - 0.47 %
 
 From 9 to 65 pF the charge moves by 0.1 % at most at either current, far less than the
-0.7 % that the plan's single-pole estimate of the injection residual gave, and the step
+0.7 % that a single-pole estimate of the injection residual gave in the design, and the step
 from 0.5 to 4 uA falls from 0.57 to 0.47 %. The 65 pF run, with the probe trace saved,
 repeats the CI run of fa67b1b to all printed digits (1.0057 pC, 0.4723 %). A part is
 trimmed with its chamber's capacitance on iin (see Trim), so only the difference between

@@ -832,12 +832,13 @@ The reference on a chip
    against 0.47 % with 50 ohm and 100 nF). Each count's own dip (1 pC on 300 pF) is most of
    the 2.2 mV and is the same at every rate. With 300 pF, R x C_dec is 150 ns, close to the
    250 ns between counts at 4 uA, so the plates do not yet see the full I R: a larger
-   decoupling at 500 ohm would move the figure toward the -0.175 % of I R / V_ref, which
-   the row's limit still covers. The run took 457 CPU-s (7.6 CPU-minutes).
+   decoupling at 500 ohm moves the figure to the -0.175 % of I R / V_ref, which the row's
+   limit just covers (-0.179 % with 2 nF, below). The run took 457 CPU-s (7.6
+   CPU-minutes).
 
    The probe trace (probe=1) saves the resistors' and capacitors' currents of the
    references and the supply sources' currents; it changes nothing that the other rows
-   simulate, since ngspice's save list does not move the time steps. vchg delivered
+   simulate (the 65 pF run of `make cs-sweep` repeats the CI figures, below). vchg delivered
    4.38 uA at 4 uA, 0.38 uA above the chamber's current: the left plates' parasitics are
    charged from vcm to vchg at every count and given back to vcm, which took 0.41 uA out of
    the IP.
@@ -873,8 +874,9 @@ Power-up at the corners and in the second order
    the two extreme corners; `--at t_ddd=10u` with it runs one case alone.
 
 The flag and the runs at high current
-   The plan and the earlier datasheet gave overload from about 4.65 uA and a longest run of
-   about 5 injections at 4 uA, from no run. The model's sweep (`make overload-sweep`,
+   The architecture (section "Modes and sequences") and the earlier datasheet gave
+   overload from about 4.65 uA and a longest run of about 5 injections at 4 uA, from no
+   run. The model's sweep (`make overload-sweep`,
    typical, 65 pF) gives a longest run of 3 at 4 uA, 7 at 4.65 uA and 12 at 4.8 uA, and the
    flag from between 4.8 and 4.9 uA. A burst above 5 uA that lasts under 16 decisions
    (3.2 us) can still be flagged, because the comparator stays high until the burst's excess
@@ -894,8 +896,8 @@ Leakage at 27 C
 Charge against Cs, temperature and supplies
    `make cs-sweep` (convert_ref with 50 ohm and 100 nF and the probe, typical, code 16)
    gave 1.0052, 1.0047 and 1.0057 pC at 0.5 uA and 1.0109, 1.0102 and 1.0104 pC at 4 uA
-   with 9, 22 and 65 pF: 0.1 % at most between them, where the plan's single-pole estimate
-   of the injection residual gave about 0.7 % (the residual does not follow that estimate,
+   with 9, 22 and 65 pF: 0.1 % at most between them, where the architecture's single-pole
+   estimate of the injection residual (section "Budgets") gave about 0.7 % (the residual does not follow that estimate,
    see "Injection into a held node reads high"). The 65 pF run repeats the CI run of
    fa67b1b to every printed digit (1.0057 pC, 0.4723 %), so the probe's saved currents
    change nothing. `make drift` (0.5 uA alone, code 15, typical models) gave 0.99426,
