@@ -762,7 +762,7 @@ Noise read on the wrong node
    the recharge state, nearly three times the 60 uV of kT/C on 1.15 pF, because the left
    plates' own kT/C on their parasitic to the substrate rode on it. The charge that a count
    keeps is set by the voltage across the array, so tb/noise.sp now reads the right plate
-   against the base's left plate: 67 uV when S1 opens and 87 uV when S2 opens, 126 aC a
+   against the base's left plate: 67 uV when S1 opens and 87 uV when S2 opens, 126.7 aC a
    count (`make noise`, typical, extracted core).
 
 Reset test that saw only reset values
@@ -820,8 +820,8 @@ Logic through the OpenROAD flow
    it (`signoff sim` of the flow bench, four runs, the same database each time), the worst
    setup slack was 7.81 ns, set by the 10 ns bound on rst_n into the window counter's
    resets, and the worst hold slack 0.125 ns at the fast corner. The router and the final
-   antenna check reported no violation, and the kit's KLayout DRC (without density and
-   extra rules, run once by hand) found none. The window counter's flops clear on rst_n
+   antenna check reported no violation, and the kit's KLayout DRC, run once outside CI
+   without the density and extra rules, found none. The window counter's flops clear on rst_n
    directly, which is safe only because rst_int stays high for at least 26 clocks after a
    release; the SDC's exception on rst_n rests on that. A run takes 4.7 to 5.8
    CPU-minutes on one core, about 80 % of it in detailed routing (9.5 CPU-minutes in the
@@ -907,6 +907,97 @@ Steps into a clock edge
 Replayed comparator
    A PWL copy of every recorded point cost about 70 time points an edge. Each edge is now one
    ramp between its 10 % and 90 % crossings.
+
+Datasheet runs
+--------------
+
+Runs made for the datasheet's requirements, power-up and characterisation. Figures are
+from `signoff sim` on the schematic with the extracted core and the sequencer
+co-simulated, one run at a time in each command and at most two commands at once, on a
+day when the machine was shared with other simulations. CPU times are from `time -v` of
+each command.
+
+The reference on a chip
+   The reference_step row runs convert with 500 ohm and 300 pF on each reference
+   (convert_ref bench) and reads vchg - vcm at the moment inj falls. At typical: 2.20 mV
+   below 1.000 V at 0.5 uA and 2.76 mV at 4 uA, -0.057 % from 0.5 to 4 uA against the
+   +-0.2 % of its row; the charge per count read 1.0036 and 1.0077 pC (0.41 % apart,
+   against 0.47 % with 50 ohm and 100 nF). Each count's own dip (1 pC on 300 pF) is most of
+   the 2.2 mV and is the same at every rate. With 300 pF, R x C_dec is 150 ns, close to the
+   250 ns between counts at 4 uA, so the plates do not yet see the full I R: a larger
+   decoupling at 500 ohm moves the figure to the -0.175 % of I R / V_ref, which the row's
+   limit just covers (-0.179 % with 2 nF, below). The run took 457 CPU-s (7.6
+   CPU-minutes).
+
+   The probe trace (probe=1) saves the resistors' and capacitors' currents of the
+   references and the supply sources' currents; it changes nothing that the other rows
+   simulate (the 65 pF run of `make cs-sweep` repeats the CI figures, below). vchg delivered
+   4.38 uA at 4 uA, 0.38 uA above the chamber's current: the left plates' parasitics are
+   charged from vcm to vchg at every count and given back to vcm, which took 0.41 uA out of
+   the IP.
+
+A large decoupling that does not settle within the run
+   The first reference sweep put 100 nF behind 500 ohm and 1 kohm to show the full I R of
+   a large decoupling, and read +0.007 % and -0.011 % from 0.5 to 4 uA where I R / V_ref
+   gives -0.175 % and -0.35 %. With R x C_dec of 50 and 100 us the decoupling was still
+   moving from the start of the run (vchg 1.27 and 1.48 mV low already at 0.5 uA, against
+   I R of 0.25 and 0.5 mV) and took only a small part of the step within the 13 us at
+   4 uA. The sweep now uses 2 nF (R x C_dec of 1 and 2 us, several counts at 4 uA, and
+   settled or nearly so within the run): -0.179 % at 500 ohm, met against the reference
+   row's +-0.2 %, and -0.305 % at 1 kohm, missed, where I R / V_ref gives -0.175 and
+   -0.35 % (`make reference-sweep`, 879 CPU-s for both). The 100 nF steady state rests
+   on the I R argument alone.
+
+Power-up at the corners and in the second order
+   powerup at slow_cold with 65 pF read 1.1052 pC (45 counts, bound 0.39 %), at fast_hot
+   with 9 pF 0.9195 pC (54 counts, bound 0.31 %). With vddd rising from 0 V at 10 us over
+   1 us, after vdda's ramp, typical with 65 pF read 1.0132 pC, the same as with vddd up from
+   the start (1.0132 pC in the CI run of fa67b1b); slow_cold with 65 pF and fast_hot with
+   9 pF in that order gave the same figures as in the first order within 2e-6 pC. The reset
+   hold starts only when the logic's rst_n is released at 12 us, so whatever the switches
+   did while vddd was down is undone before integrate begins. One run took 323 to 397
+   CPU-s here, against 144 to 162 CPU-s for the typical runs of the CI run of fa67b1b; the
+   typical run in the second order took 339 CPU-s, so the machine was about 2.1 times
+   slower than on that day, and the three new rows add about 2.6 to 3.2 CPU-minutes each
+   at that day's speed.
+
+   `signoff sim ... powerup --corner slow_cold --at csrc=65p` also ran the powerup_vddd_late
+   row's t_ddd = 10u at that corner, since `--at` overrides the parameters of each row's
+   own combinations rather than replacing them. That is how the second order came to run at
+   the two extreme corners; `--at t_ddd=10u` with it runs one case alone.
+
+The flag and the runs at high current
+   The architecture (section "Modes and sequences") and the earlier datasheet gave
+   overload from about 4.65 uA and a longest run of about 5 injections at 4 uA, from no
+   run. The model's sweep (`make overload-sweep`,
+   typical, 65 pF) gives a longest run of 3 at 4 uA, 7 at 4.65 uA and 12 at 4.8 uA, and the
+   flag from between 4.8 and 4.9 uA. A burst above 5 uA that lasts under 16 decisions
+   (3.2 us) can still be flagged, because the comparator stays high until the burst's excess
+   has been counted: 6 uA for 3 us and 10 uA for 2 us were flagged, 6 uA for 2 us and 10 uA
+   for 1 us were not. The datasheet now states what the model gives.
+
+The kit's gate rating and 3.6 V
+   The kit's process specification rates the hv MOS gate at 3.3 V (sections 2.4 and 2.5),
+   while the specification runs vdda to 3.6 V, where the up-shifters' latches and the
+   drivers put the whole vdda across hv gates. Every corner simulates 3.6 V, but the kit's
+   documents give no lifetime there; the datasheet says so beside its ratings.
+
+Leakage at 27 C
+   `make leak-typical` (leak bench at typical, extracted core) gave 2.76 fA at 27 C, and
+   7.71 fA with the typical process at 55 C (the leakage_slow_hot row's temperature).
+
+Charge against Cs, temperature and supplies
+   `make cs-sweep` (convert_ref with 50 ohm and 100 nF and the probe, typical, code 16)
+   gave 1.0052, 1.0047 and 1.0057 pC at 0.5 uA and 1.0109, 1.0102 and 1.0104 pC at 4 uA
+   with 9, 22 and 65 pF: 0.1 % at most between them, where the architecture's single-pole
+   estimate of the injection residual (section "Budgets") gave about 0.7 % (the residual does not follow that estimate,
+   see "Injection into a held node reads high"). The 65 pF run repeats the CI run of
+   fa67b1b to every printed digit (1.0057 pC, 0.4723 %), so the probe's saved currents
+   change nothing. `make drift` (0.5 uA alone, code 15, typical models) gave 0.99426,
+   0.99466 and 0.99489 pC at -15, 27 and 55 C, and `make supply` 0.99508 and 0.99433 pC at
+   vdda 3.0 and 3.6 V and 0.99466 and 0.99465 pC at vddd 1.08 and 1.32 V. The three make
+   targets took 1297, 496 and 666 CPU-s: a full convert run about 430 CPU-s and a 0.5 uA
+   run about 165 CPU-s on this day.
 
 CPU time of the benches
 -----------------------
