@@ -2,7 +2,8 @@
 
 Every block run uses the corner's models and the cells of this run ($SIGNOFF_HEADER,
 $SIGNOFF_NETLIST), the model runs in build/model/hc_cfc_bench, and the model's charge
-per count at 0.5 uA is held against a convert run on transistors at the same code.
+per count at 0.5 uA and at 4 uA is held against a convert run on transistors at the
+same code.
 """
 
 import math
@@ -11,18 +12,19 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from . import trim, trim_bench
-from .convert import CLOCK, MIN_COUNTS_LOW, NODE_PARASITIC, RESET_SETTLE, SIGNALS
-from .measure import (MeasurementError, Trace, charge_per_count, feedback_capacitance,
-                      rising_edges)
-from .spice import deck_params, read_wrdata
+from .convert import CLOCK, analyse
+from .measure import MeasurementError
+from .spice import deck_params, number
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 HARNESS = ROOT / "build" / "model" / "hc_cfc_bench"
+LIMITS = ROOT / "signoff" / "hyalinecharge.limits.toml"
 
 INJ_CODE = ROOT / "tb" / "inj_code.sp"
 LOOP = ROOT / "tb" / "loop.sp"
@@ -35,10 +37,13 @@ VCM = 1.5
 VTH = 2.0
 V_REF = 1.0
 CS = 65e-12
+# the residual's two runs, between which the model interpolates for its Cs
+RESIDUAL_CS = (9e-12, 65e-12)
 # Below about a threshold or a junction drop under ground, the switches and diffusions
 # on sum and iin conduct and feed the node, so it falls no further. Not simulated.
 V_SUM_MIN = -0.6
 TRIM_TEMP = 27
+HOT_TEMP = 55
 
 # The comparator's delays from its trip points to the down-shifter's output, at the
 # 0.25 V/us ramp of 0.5 uA and at an injection's fall.
@@ -54,14 +59,11 @@ COMPARATOR_DELAYS = [
 # trip points by 6 uV and the delays by 0.14 ns there, at a quarter of the time.
 COMPARATOR_TRAN = "tran 0.2n 12u 0 1n"
 
-# The transistor run: the convert deck at 0.5 uA alone, ten or eleven counts after reset
-# for up to 1.02 pC a count.
-TRANSISTOR_CURRENT = 0.5e-6
-TRANSISTOR_STOP = 26.5e-6
-
 TRIM_CURRENT = trim_bench.TRIM_CURRENT
 TRIM_WINDOW = 0.02
 AGREE_WINDOW = 0.1
+AGREE_LOW = 0.5e-6
+AGREE_HIGH = 4e-6
 # linearity: at least one point a decade, and 0.5, 2 and 4 uA
 LINEARITY = [(10e-12, "10pa"), (100e-12, "100pa"), (1e-9, "1na"), (10e-9, "10na"),
              (100e-9, "100na"), (0.5e-6, "500na"), (2e-6, "2ua"), (4e-6, "4ua")]
@@ -72,6 +74,14 @@ LINEARITY_LOW = [(1e-12, "1pa"), (10e-12, "10pa"), (100e-12, "100pa"), (1e-9, "1
                  (10e-9, "10na")]
 LINEARITY_LOW_WINDOW = 100.0
 COUNT_CHARGE = 1e-12
+# A window after the first reads floor(X) or floor(X) + 1 counts for X counts of charge,
+# as the integrator's state at its start falls. Below a million counts we read three
+# such windows; from a million up (1e-4 % a count, where a window costs seconds) one
+# window after a short lead, taken as both N - 1 and N + 1, which bound both readings.
+WINDOWS_READ = 3
+MANY_COUNTS = 1e6
+LEAD = 1e-3
+LEAD_COUNTS = 10
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|\s)")
 
@@ -153,40 +163,49 @@ def simulate(folder, name, path, header, netlist, temp, wanted, params=None, ext
     return found
 
 
+def worst(values):
+    """The value of largest magnitude; the first of two equal ones."""
+    values = list(values)
+    if not values:
+        raise BenchError("no value to take the worst of")
+    return max(values, key=abs)
+
+
 def charges(found):
     """Charges of the base and the trim bits, in C."""
     keys = ["q_base"] + [f"q_bit{k}" for k in range(5)]
     return {key: found[f"{key}_fc"] * 1e-15 for key in keys}
 
 
-def block_parameters(folder, header, netlist, corner_temp):
-    """The model's parameters at the corner, and the charges at 27 C for the trim."""
-    charge_keys = ["q_base_fc", "q_all_fc", "t_plate_ns"] + [f"q_bit{k}_fc" for k in range(5)]
-    injection = simulate(folder, "inj_code", INJ_CODE, header, netlist, corner_temp,
-                         charge_keys)
-    if corner_temp == TRIM_TEMP:
-        injection_trim = injection
-    else:
-        injection_trim = simulate(folder, "inj_code_27c", INJ_CODE, header, netlist,
-                                  TRIM_TEMP, charge_keys)
-    loop = simulate(folder, "loop", LOOP, header, netlist, corner_temp,
-                    ["out_op_v", "ugf_hz", "ugf_reset_hz"], params={"csrc": "65p"})
-    core = simulate(folder, "core_char", CORE, header, netlist, corner_temp,
-                    ["cf_ff", "c_par_ff", "out_hi_v", "out_lo_v"])
-    comparator = simulate(folder, "comparator", COMPARATOR, header, netlist, corner_temp,
-                          ["vtrip_hi_mv", "vtrip_lo_mv", "t_cmp_rise_ns", "t_cmp_fall_ns"],
-                          extra=COMPARATOR_DELAYS, transient=COMPARATOR_TRAN)
-    leak = simulate(folder, "leak", LEAK, header, netlist, corner_temp, ["ileak_fa"])
-    step = simulate(folder, "residual", RESIDUAL, header, netlist, corner_temp,
-                    ["d_feedback_mv", "d_node_mv"])
+def block_parameters(folder, header, netlist, temp, cs, tag=""):
+    """The model's parameters from block runs at temp with cs on iin, each run named
+    with tag."""
+    def run(name, path, wanted, **options):
+        return simulate(folder, name + tag, path, header, netlist, temp, wanted, **options)
+
+    injection = run("inj_code", INJ_CODE, ["q_base_fc", "q_all_fc", "t_plate_ns"]
+                    + [f"q_bit{k}_fc" for k in range(5)])
+    loop = run("loop", LOOP, ["out_op_v", "ugf_hz", "ugf_reset_hz"],
+               params={"csrc": f"{cs * 1e12:g}p"})
+    core = run("core_char", CORE, ["cf_ff", "c_par_ff", "out_hi_v", "out_lo_v"])
+    comparator = run("comparator", COMPARATOR,
+                     ["vtrip_hi_mv", "vtrip_lo_mv", "t_cmp_rise_ns", "t_cmp_fall_ns"],
+                     extra=COMPARATOR_DELAYS, transient=COMPARATOR_TRAN)
+    leak = run("leak", LEAK, ["ileak_fa"])
+    leak_isolate = run("leak_isolate", LEAK, ["ileak_fa"], params={"isolate": 1})
 
     # one injection at code 16 into the integrating node, against one into a held node
     cf = core["cf_ff"] * 1e-15
-    c_node = CS + core["c_par_ff"] * 1e-15
-    delivered = cf * step["d_feedback_mv"] * 1e-3 + c_node * step["d_node_mv"] * 1e-3
     held = (injection["q_base_fc"] + injection["q_bit4_fc"]) * 1e-15
+    residual = []
+    for c_source in RESIDUAL_CS:
+        step = run(f"residual_{c_source * 1e12:g}p", RESIDUAL, ["d_feedback_mv", "d_node_mv"],
+                   params={"csrc": f"{c_source * 1e12:g}p"})
+        c_node = c_source + core["c_par_ff"] * 1e-15
+        delivered = cf * step["d_feedback_mv"] * 1e-3 + c_node * step["d_node_mv"] * 1e-3
+        residual.append(1.0 - delivered / held)
 
-    values = {
+    return {
         "vcm": VCM,
         "vos": loop["out_op_v"] - VCM,
         "cf": cf,
@@ -196,18 +215,79 @@ def block_parameters(folder, header, netlist, corner_temp):
         "gbw": loop["ugf_reset_hz"],
         "f_settle": loop["ugf_hz"],
         "t_plate": injection["t_plate_ns"] * 1e-9,
-        "residual": 1.0 - delivered / held,
+        "cs_low": RESIDUAL_CS[0],
+        "residual_low": residual[0],
+        "cs_high": RESIDUAL_CS[1],
+        "residual_high": residual[1],
         "vtrip_hi": VTH + comparator["vtrip_hi_mv"] * 1e-3,
         "vtrip_lo": VTH + comparator["vtrip_lo_mv"] * 1e-3,
         "t_cmp_rise": comparator["t_cmp_rise_ns"] * 1e-9,
         "t_cmp_fall": comparator["t_cmp_fall_ns"] * 1e-9,
         "i_leak": leak["ileak_fa"] * 1e-15,
+        "i_leak_isolate": leak_isolate["ileak_fa"] * 1e-15,
         "out_hi": core["out_hi_v"],
         "out_lo": core["out_lo_v"],
         "v_sum_min": V_SUM_MIN,
     }
-    trim_values = dict(values, **charges(injection_trim))
-    return values, trim_values
+
+
+def corners(path=LIMITS):
+    """The corners of the specification, by name."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the corners in {path}: {error}") from None
+    found = {corner["name"]: corner for corner in table.get("corner", [])}
+    if not found:
+        raise BenchError(f"{path} names no corner")
+    return found
+
+
+LIB_SECTION = re.compile(r"^(\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT|DIO)\.lib)\s+\S+\s*$",
+                         re.M | re.I)
+
+
+def corner_header(header, corner, temp):
+    """This run's header with another corner's process, supplies and temperature."""
+    process = corner["process"]
+    section = {"moslv": f"mos_{process}", "moshv": f"mos_{process}",
+               "res": f"res_{corner.get('res', 'typ')}", "cap": f"cap_{corner.get('cap', 'typ')}",
+               "hbt": f"hbt_{corner.get('hbt', 'typ')}", "dio": f"dio_{process}"}
+    seen = []
+
+    def swap(match):
+        seen.append(match.group(2).lower())
+        return f"{match.group(1)} {section[match.group(2).lower()]}"
+
+    text = LIB_SECTION.sub(swap, header)
+    if sorted(seen) != sorted(section):
+        raise BenchError(f"the header's model sections are {seen}, not one of each of "
+                         f"{sorted(section)}")
+    values = {"vdd": corner["vdd"], **corner.get("params", {})}
+    for name, value in values.items():
+        text, count = re.subn(rf"^\.param\s+{name}\s*=\s*\S+\s*$", f".param {name}={value:g}",
+                              text, flags=re.M | re.I)
+        if count != 1:
+            raise BenchError(f"the header sets {name} {count} times, not once")
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.M)
+    if count != 1:
+        raise BenchError("the header sets no single .temp")
+    return f"* {corner['name']} taken to {temp:g} C\n" + text
+
+
+def hot_leakage(folder, header, netlist):
+    """The summing node's leakage at 55 C with the slow and with the fast MOS corner."""
+    table = corners()
+    found = {}
+    for process in ("ss", "ff"):
+        chosen = [corner for corner in table.values() if corner.get("process") == process]
+        if len(chosen) != 1:
+            raise BenchError(f"{len(chosen)} corners with process {process}, not one")
+        corner = chosen[0]
+        run = simulate(folder, f"leak_{corner['name']}_{HOT_TEMP}c", LEAK,
+                       corner_header(header, corner, HOT_TEMP), netlist, HOT_TEMP, ["ileak_fa"])
+        found[process] = run["ileak_fa"] * 1e-15
+    return found
 
 
 def write_parameters(path, values, note):
@@ -215,63 +295,104 @@ def write_parameters(path, values, note):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(parameters, code, current, window, windows=1):
+def whole_clocks(seconds):
+    return math.ceil(seconds / CLOCK - 1e-9) * CLOCK
+
+
+def run_model(parameters, code, current, window, windows=1, lead=None, cs=CS):
     """One run of the model; returns its figures, n_counts_1 and on."""
     if not HARNESS.exists():
         raise BenchError(f"no {HARNESS}: run make build first")
     command = [str(HARNESS), "--params", str(parameters), "--code", str(code),
                "--current", f"{current:.10g}", "--window", f"{window:.10g}",
-               "--windows", str(windows)]
+               "--windows", str(windows), "--cs", f"{cs:.10g}"]
+    if lead:
+        command += ["--lead", f"{lead:.10g}"]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"the model failed: {result.stderr.strip()}")
     found = figures_of(result.stdout)
     for w in range(1, windows + 1):
-        if f"n_counts_{w}" not in found:
-            raise BenchError(f"the model printed no n_counts_{w}")
+        for key in (f"n_counts_{w}", f"overload_{w}"):
+            if key not in found:
+                raise BenchError(f"the model printed no {key}")
+    if lead and "lead_counts" not in found:
+        raise BenchError("the model printed no lead_counts")
     return found
 
 
-def model_charge(parameters, code, current, window):
-    counts = run_model(parameters, code, current, window)["n_counts_1"]
+def lead_for(current):
+    """A lead window that holds at least LEAD_COUNTS counts."""
+    return whole_clocks(max(LEAD, LEAD_COUNTS * COUNT_CHARGE / abs(current)))
+
+
+def model_charge(parameters, code, current, window, cs=CS):
+    """Charge per count over one window after a lead."""
+    found = run_model(parameters, code, current, window, lead=lead_for(current), cs=cs)
+    counts = found["n_counts_1"]
     if counts < 1000:
         raise BenchError(f"{counts:g} counts at {current:g} A: too few for a charge per count")
+    if found["overload_1"]:
+        raise BenchError(f"the model raised overload at {current:g} A")
     return current * window / counts
 
 
-def count_error_pct(parameters, code, current, window):
-    found = run_model(parameters, code, current, window)
-    if found["overload_1"]:
+def error_pct(counts, current, window):
+    return 100.0 * (counts * COUNT_CHARGE / window / current - 1.0)
+
+
+def linearity_point(parameters, code, current, window, cs=CS):
+    """Error of one point in %, the worst that a window after the first can read, and the
+    first window's error where it was run."""
+    if current * window / COUNT_CHARGE < MANY_COUNTS:
+        found = run_model(parameters, code, current, window, windows=1 + WINDOWS_READ, cs=cs)
+        read = range(2, 2 + WINDOWS_READ)
+        counts = [found[f"n_counts_{w}"] for w in read]
+        overload = any(found[f"overload_{w}"] for w in range(1, 2 + WINDOWS_READ))
+        first = error_pct(found["n_counts_1"], current, window)
+    else:
+        found = run_model(parameters, code, current, window, lead=lead_for(current), cs=cs)
+        counts = [found["n_counts_1"] - 1, found["n_counts_1"] + 1]
+        overload = bool(found["overload_1"] or found["lead_overload"])
+        first = None
+    if overload:
         raise BenchError(f"the model raised overload at {current:g} A")
-    return 100.0 * (found["n_counts_1"] * COUNT_CHARGE / window / current - 1.0)
+    return worst(error_pct(n, current, window) for n in counts), first
 
 
-def transistor_charge(folder, header, netlist, code, temp):
-    """Charge per count of the convert deck at 0.5 uA, code and corner as given."""
-    overrides = {"code": code, "i_low": TRANSISTOR_CURRENT, "i_high": TRANSISTOR_CURRENT,
-                 "t_step": TRANSISTOR_STOP, "t_stop": TRANSISTOR_STOP}
+def linearity(parameters, code, points, window, cs=CS):
+    """Each point's error and its first window's, by label."""
+    errors, firsts = {}, {}
+    for current, label in points:
+        errors[label], first = linearity_point(parameters, code, current, window, cs)
+        if first is not None:
+            firsts[label] = first
+    return errors, firsts
+
+
+def transistor_charges(folder, header, netlist, code, temp, cs=CS):
+    """Figures of the convert deck as it stands (0.5 uA, then 4 uA from 29.5 to 42.5 us)
+    at this code and corner."""
     try:
-        work = trim_bench.run(folder, header, netlist, f"convert_code{code:02d}", overrides,
-                              temp)
+        work = trim_bench.run(folder, header, netlist, f"convert_code{code:02d}",
+                              {"code": code, "csrc": cs}, temp)
     except trim_bench.BenchError as error:
         raise BenchError(str(error)) from None
-    params = deck_params(work / "run.sp")
-    columns = read_wrdata(work / "convert.dat", SIGNALS)
-    trace = Trace(columns["time"], columns["inj"], columns["out"], columns["sum"],
-                  columns["iin"])
-    c_node = params["csrc"] + NODE_PARASITIC
-    threshold = 0.5 * (trace.inj.max() + trace.inj.min())
-    start = params["t_release"] + RESET_SETTLE
-    edges = rising_edges(trace.time, trace.inj, threshold)
-    edges = edges[(edges >= start) & (edges <= TRANSISTOR_STOP)]
-    cf = feedback_capacitance(trace, edges, TRANSISTOR_CURRENT, c_node)
-    return charge_per_count(trace, TRANSISTOR_CURRENT, cf, c_node, start, TRANSISTOR_STOP,
-                            MIN_COUNTS_LOW, CLOCK, threshold)
+    return analyse(work / "convert.dat", deck_params(work / "run.sp"))
 
 
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def model_trim(parameters, cs):
+    def measure(code):
+        charge = model_charge(parameters, code, TRIM_CURRENT, TRIM_WINDOW, cs)
+        print(f"model trim code {code}: {charge * 1e12:.5f} pC at 2.25 uA, 27 C")
+        return charge
+
+    return trim.choose(measure)
 
 
 def main():
@@ -280,85 +401,107 @@ def main():
         folder, header, netlist = trim_bench.environment()
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         corner_temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        # `--at csrc=...` runs the model and the transistors with another Cs
+        cs = number(os.environ.get("SIGNOFF_CSRC", "65p"))
         netlist_path = Path(netlist)
 
+        # parameters at the corner, and wholly at 27 C for the production trim
         cpu = children_cpu()
-        values, trim_values = block_parameters(folder, header, netlist_path, corner_temp)
+        values = block_parameters(folder, header, netlist_path, corner_temp, cs)
+        if corner_temp == TRIM_TEMP:
+            trim_values = values
+        else:
+            trim_values = block_parameters(folder, header, netlist_path, TRIM_TEMP, cs, "_27c")
+        hot = hot_leakage(folder, header, netlist_path)
+        hot_values = dict(values, i_leak=worst([hot["ss"], hot["ff"]]))
         parameters = folder / "model.params"
         trim_parameters = folder / "model_trim.params"
+        hot_parameters = folder / "model_hot_leak.params"
+        source = "written by hyalinecharge.model_bench from its block runs"
         write_parameters(parameters, values,
-                         f"model parameters at {corner}, {corner_temp:g} C, written by "
-                         f"hyalinecharge.model_bench from its block runs")
+                         f"model parameters at {corner}, {corner_temp:g} C, {source}")
         write_parameters(trim_parameters, trim_values,
-                         f"model parameters at {corner} with the charges at 27 C, for the "
-                         f"trim, written by hyalinecharge.model_bench")
+                         f"model parameters at {corner} taken to 27 C, for the trim, {source}")
+        write_parameters(hot_parameters, hot_values,
+                         f"model parameters at {corner} with the larger 55 C leakage, {source}")
         cpu_blocks = children_cpu() - cpu
 
-        # production trim on the model
+        # production trim on the model, then the sweeps
         cpu = children_cpu()
-
-        def measure(code):
-            charge = model_charge(trim_parameters, code, TRIM_CURRENT, TRIM_WINDOW)
-            print(f"model trim code {code}: {charge * 1e12:.5f} pC at 2.25 uA, 27 C")
-            return charge
-
-        result = trim.choose(measure)
+        result = model_trim(trim_parameters, cs)
         code = result.code
-
-        errors = {}
-        for current, label in LINEARITY:
-            errors[label] = count_error_pct(parameters, code, current, LINEARITY_WINDOW)
-        errors_low = {}
-        for current, label in LINEARITY_LOW:
-            errors_low[label] = count_error_pct(parameters, code, current,
-                                                LINEARITY_LOW_WINDOW)
-        q_model = model_charge(parameters, code, TRANSISTOR_CURRENT, AGREE_WINDOW)
+        errors, firsts = linearity(parameters, code, LINEARITY, LINEARITY_WINDOW, cs)
+        errors_low, firsts_low = linearity(parameters, code, LINEARITY_LOW,
+                                           LINEARITY_LOW_WINDOW, cs)
+        # From 100 nA up the leakage moves a count by under 1e-5 %: those points stay.
+        low_end = [(current, label) for current, label in LINEARITY
+                   if current * LINEARITY_WINDOW / COUNT_CHARGE < MANY_COUNTS]
+        errors_hot, _ = linearity(hot_parameters, code, low_end, LINEARITY_WINDOW, cs)
+        q_model = {current: model_charge(parameters, code, current, AGREE_WINDOW, cs)
+                   for current in (AGREE_LOW, AGREE_HIGH)}
         cpu_model = children_cpu() - cpu
 
         cpu = children_cpu()
-        transistor = transistor_charge(folder, header, netlist_path, code,
-                                       corner_temp)
+        transistor = transistor_charges(folder, header, netlist_path, code, corner_temp, cs)
         cpu_transistor = children_cpu() - cpu
     except (BenchError, trim_bench.BenchError, MeasurementError, OSError, ValueError) as error:
         print(f"model bench failed: {error}")
         return 1
 
-    lin_err = max(errors.values(), key=abs)
-    above_10na = [errors[label] for current, label in LINEARITY if current > 10e-9]
-    lin_err_1pa = max(list(errors_low.values()) + above_10na, key=abs)
+    above = {label: errors[label] for current, label in LINEARITY
+             if current * LINEARITY_WINDOW / COUNT_CHARGE >= MANY_COUNTS}
     figures["code"] = code
     figures["trim_err_pct"] = result.error_pct
-    figures["lin_err_pct"] = abs(lin_err)
-    figures["lin_err_1pa_pct"] = abs(lin_err_1pa)
-    figures["agree_pct"] = 100.0 * (q_model / transistor.charge - 1.0)
-    figures["q05_model_pc"] = q_model * 1e12
-    figures["q05_transistor_pc"] = transistor.charge * 1e12
-    figures["n05_transistor"] = transistor.counts
-    figures["bound05_transistor_pct"] = transistor.bound_pct
+    figures["lin_err_pct"] = abs(worst(errors.values()))
+    figures["lin_err_1pa_pct"] = abs(worst(list(errors_low.values()) + list(above.values())))
+    figures["lin_err_hot_leak_pct"] = abs(worst(list(errors_hot.values())
+                                                + list(above.values())))
+    figures["agree_pct"] = 100.0 * (q_model[AGREE_LOW] / (transistor["q05_pc"] * 1e-12) - 1.0)
+    figures["agree4_pct"] = 100.0 * (q_model[AGREE_HIGH] / (transistor["q4_pc"] * 1e-12) - 1.0)
+    figures["q05_model_pc"] = q_model[AGREE_LOW] * 1e12
+    figures["q05_transistor_pc"] = transistor["q05_pc"]
+    figures["n05_transistor"] = transistor["n05"]
+    figures["bound05_transistor_pct"] = transistor["bound05_pct"]
+    figures["q4_model_pc"] = q_model[AGREE_HIGH] * 1e12
+    figures["q4_transistor_pc"] = transistor["q4_pc"]
+    figures["n4_transistor"] = transistor["n4"]
+    figures["bound4_transistor_pct"] = transistor["bound4_pct"]
+    figures["cs_pf"] = cs * 1e12
     for label, error in errors.items():
         figures[f"err_{label}_pct"] = error
+    for label, error in firsts.items():
+        figures[f"err_first_{label}_pct"] = error
     for label, error in errors_low.items():
         figures[f"err100s_{label}_pct"] = error
+    for label, error in firsts_low.items():
+        figures[f"err100s_first_{label}_pct"] = error
+    for label, error in errors_hot.items():
+        figures[f"err_hot_leak_{label}_pct"] = error
+    for name, source in (("", values), ("_27c", trim_values)):
+        figures.update({
+            f"vos{name}_mv": source["vos"] * 1e3,
+            f"cf{name}_pf": source["cf"] * 1e12,
+            f"c_par{name}_ff": source["c_par"] * 1e15,
+            f"c_array{name}_pf": source["c_array"] * 1e12,
+            f"q_base{name}_fc": source["q_base"] * 1e15,
+            **{f"q_bit{k}{name}_fc": source[f"q_bit{k}"] * 1e15 for k in range(5)},
+            f"gbw{name}_mhz": source["gbw"] * 1e-6,
+            f"f_settle{name}_mhz": source["f_settle"] * 1e-6,
+            f"residual_9p{name}_pct": 100.0 * source["residual_low"],
+            f"residual_65p{name}_pct": 100.0 * source["residual_high"],
+            f"t_plate{name}_ns": source["t_plate"] * 1e9,
+            f"vtrip_hi{name}_mv": (source["vtrip_hi"] - VTH) * 1e3,
+            f"vtrip_lo{name}_mv": (source["vtrip_lo"] - VTH) * 1e3,
+            f"t_cmp_rise{name}_ns": source["t_cmp_rise"] * 1e9,
+            f"t_cmp_fall{name}_ns": source["t_cmp_fall"] * 1e9,
+            f"i_leak{name}_fa": source["i_leak"] * 1e15,
+            f"i_leak_isolate{name}_fa": source["i_leak_isolate"] * 1e15,
+            f"out_hi{name}_v": source["out_hi"],
+            f"out_lo{name}_v": source["out_lo"],
+        })
     figures.update({
-        "vos_mv": values["vos"] * 1e3,
-        "cf_pf": values["cf"] * 1e12,
-        "c_par_ff": values["c_par"] * 1e15,
-        "c_array_pf": values["c_array"] * 1e12,
-        "q_base_fc": values["q_base"] * 1e15,
-        **{f"q_bit{k}_fc": values[f"q_bit{k}"] * 1e15 for k in range(5)},
-        "q_base_27c_fc": trim_values["q_base"] * 1e15,
-        **{f"q_bit{k}_27c_fc": trim_values[f"q_bit{k}"] * 1e15 for k in range(5)},
-        "gbw_mhz": values["gbw"] * 1e-6,
-        "f_settle_mhz": values["f_settle"] * 1e-6,
-        "residual_pct": 100.0 * values["residual"],
-        "t_plate_ns": values["t_plate"] * 1e9,
-        "vtrip_hi_mv": (values["vtrip_hi"] - VTH) * 1e3,
-        "vtrip_lo_mv": (values["vtrip_lo"] - VTH) * 1e3,
-        "t_cmp_rise_ns": values["t_cmp_rise"] * 1e9,
-        "t_cmp_fall_ns": values["t_cmp_fall"] * 1e9,
-        "i_leak_fa": values["i_leak"] * 1e15,
-        "out_hi_v": values["out_hi"],
-        "out_lo_v": values["out_lo"],
+        "i_leak_ss_55c_fa": hot["ss"] * 1e15,
+        "i_leak_ff_55c_fa": hot["ff"] * 1e15,
         "cpu_blocks_s": cpu_blocks,
         "cpu_model_s": cpu_model,
         "cpu_transistor_s": cpu_transistor,

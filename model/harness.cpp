@@ -36,6 +36,7 @@ struct Range {
 
 // Physical range of each parameter. A trim bit's charge may be negative, which is what
 // an array with a bit gated the wrong way gives, but never more than the array holds.
+// The leakage may reach 100 pA, as a switch left conducting on the node gives.
 const Range RANGES[] = {
     {"vcm", 1.0, 2.0, "V"},
     {"vos", -0.05, 0.05, "V"},
@@ -51,12 +52,16 @@ const Range RANGES[] = {
     {"gbw", 1e6, 1e9, "Hz"},
     {"f_settle", 1e5, 1e9, "Hz"},
     {"t_plate", 0.0, 40e-9, "s"},
-    {"residual", -0.05, 0.05, ""},
+    {"cs_low", 1e-12, 200e-12, "F"},
+    {"residual_low", -0.05, 0.05, ""},
+    {"cs_high", 1e-12, 200e-12, "F"},
+    {"residual_high", -0.05, 0.05, ""},
     {"vtrip_hi", 1.5, 2.5, "V"},
     {"vtrip_lo", 1.5, 2.5, "V"},
     {"t_cmp_rise", 0.0, 100e-9, "s"},
     {"t_cmp_fall", 0.0, 100e-9, "s"},
-    {"i_leak", -1e-12, 1e-12, "A"},
+    {"i_leak", -100e-12, 100e-12, "A"},
+    {"i_leak_isolate", -100e-12, 100e-12, "A"},
     {"out_hi", 2.0, 4.0, "V"},
     {"out_lo", 0.0, 1.4, "V"},
     {"v_sum_min", -1.0, 1.4, "V"},
@@ -114,6 +119,7 @@ std::map<std::string, double> read_parameters(const std::string& path) {
     order("vcm", "vtrip_lo");
     order("vtrip_hi", "out_hi");
     order("v_sum_min", "vcm");
+    order("cs_low", "cs_high");
     return values;
 }
 
@@ -128,6 +134,7 @@ struct Options {
     double current = NAN;
     double cs = 65e-12;
     uint64_t window_clocks = 0;
+    uint64_t lead_clocks = 0;
     int windows = 1;
     bool isolate = false;
     bool every_clock = false;
@@ -149,6 +156,22 @@ double current_value(const std::string& text, const std::string& what) {
     return value;
 }
 
+uint64_t window_clocks(const std::string& text, const std::string& what) {
+    const double seconds = number(text, what);
+    const double clocks = std::round(seconds / CLOCK);
+    if (clocks < 16 || clocks > 4294967295.0 || std::fabs(clocks * CLOCK - seconds) > 1e-6 * seconds)
+        throw Failure(what + " must be a whole number of clocks from 16 to 2^32 - 1");
+    return static_cast<uint64_t>(clocks);
+}
+
+// The residual at Cs, straight between its two runs and held beyond them.
+double residual_at(std::map<std::string, double>& values, double cs) {
+    const double low = values["cs_low"], high = values["cs_high"];
+    const double x = std::min(std::max(cs, low), high);
+    return values["residual_low"]
+           + (values["residual_high"] - values["residual_low"]) * (x - low) / (high - low);
+}
+
 Options read_options(int argc, char** argv) {
     Options options;
     for (int k = 1; k < argc; k++) {
@@ -168,11 +191,9 @@ Options read_options(int argc, char** argv) {
             if (options.cs < 1e-12 || options.cs > 200e-12)
                 throw Failure("--cs must lie from 1 to 200 pF");
         } else if (arg == "--window") {
-            const double seconds = number(value(), "--window");
-            const double clocks = std::round(seconds / CLOCK);
-            if (clocks < 16 || clocks > 4294967295.0 || std::fabs(clocks * CLOCK - seconds) > 1e-6 * seconds)
-                throw Failure("--window must be a whole number of clocks from 16 to 2^32 - 1");
-            options.window_clocks = static_cast<uint64_t>(clocks);
+            options.window_clocks = window_clocks(value(), "--window");
+        } else if (arg == "--lead") {
+            options.lead_clocks = window_clocks(value(), "--lead");
         } else if (arg == "--windows") {
             options.windows = static_cast<int>(whole(value(), "--windows", 1, 1000));
         } else if (arg == "--step") {
@@ -225,12 +246,15 @@ int run(int argc, char** argv) {
     top->gbw = values["gbw"];
     top->f_settle = values["f_settle"];
     top->t_plate = values["t_plate"];
-    top->residual = values["residual"];
+    const double residual = residual_at(values, options.cs);
+    top->residual = residual;
     top->vtrip_hi = values["vtrip_hi"];
     top->vtrip_lo = values["vtrip_lo"];
     top->t_cmp_rise = values["t_cmp_rise"];
     top->t_cmp_fall = values["t_cmp_fall"];
-    top->i_leak = values["i_leak"];
+    // The model integrates i_leak in integrate and in isolate alike, and the harness holds
+    // one state for the whole run, so it gives the leakage of that state.
+    top->i_leak = options.isolate ? values["i_leak_isolate"] : values["i_leak"];
     top->out_hi = values["out_hi"];
     top->out_lo = values["out_lo"];
     top->v_sum_min = values["v_sum_min"];
@@ -239,7 +263,11 @@ int run(int argc, char** argv) {
     top->cs = options.cs;
     top->i_in = options.current;
     top->isolate = options.isolate;
-    top->window_len = static_cast<uint32_t>(options.window_clocks);
+    // A lead window, when asked for, is the first; the counter takes the full length
+    // at its end, since it reads window_len only as a window starts.
+    top->window_len = static_cast<uint32_t>(options.lead_clocks ? options.lead_clocks
+                                                                : options.window_clocks);
+    bool lead_pending = options.lead_clocks != 0;
     // A falling rst_n makes the logic's asynchronous resets act at once. The model
     // moves after each clock edge to the next one, given by edge_index in half periods.
     top->clk = 0;
@@ -249,7 +277,8 @@ int run(int argc, char** argv) {
     top->rst_n = 0;
     top->eval();
 
-    const uint64_t budget = RESET_CLOCKS + START_CLOCKS + SPARE_CLOCKS
+    const size_t results = static_cast<size_t>(options.windows) + (options.lead_clocks ? 1 : 0);
+    const uint64_t budget = RESET_CLOCKS + START_CLOCKS + SPARE_CLOCKS + options.lead_clocks
                             + options.window_clocks * static_cast<uint64_t>(options.windows);
     std::vector<uint32_t> counts;
     std::vector<int> overloads;
@@ -269,7 +298,7 @@ int run(int argc, char** argv) {
     top->clk = 1;
     top->eval();
 
-    while (counts.size() < static_cast<size_t>(options.windows)) {
+    while (counts.size() < results) {
         if (clocks >= budget)
             throw Failure("no window result within the budget of " + std::to_string(budget)
                           + " clocks");
@@ -312,6 +341,10 @@ int run(int argc, char** argv) {
             counts.push_back(top->n_counts);
             overloads.push_back(top->window_overload);
         }
+        if (lead_pending && running) {
+            top->window_len = static_cast<uint32_t>(options.window_clocks);
+            lead_pending = false;
+        }
 
         clocks += k;
         evaluated += 1;
@@ -324,10 +357,16 @@ int run(int argc, char** argv) {
 
     std::printf("clocks = %llu\n", static_cast<unsigned long long>(clocks));
     std::printf("evaluated_clocks = %llu\n", static_cast<unsigned long long>(evaluated));
-    for (size_t w = 0; w < counts.size(); w++) {
-        std::printf("n_counts_%zu = %u\n", w + 1, counts[w]);
-        std::printf("overload_%zu = %d\n", w + 1, overloads[w]);
+    const size_t first = options.lead_clocks ? 1 : 0;
+    if (first) {
+        std::printf("lead_counts = %u\n", counts[0]);
+        std::printf("lead_overload = %d\n", overloads[0]);
     }
+    for (size_t w = first; w < counts.size(); w++) {
+        std::printf("n_counts_%zu = %u\n", w + 1 - first, counts[w]);
+        std::printf("overload_%zu = %d\n", w + 1 - first, overloads[w]);
+    }
+    std::printf("residual = %.9g\n", residual);
     std::printf("out_end_v = %.9g\n", top->out);
     std::printf("sum_end_v = %.9g\n", top->sum);
     return 0;

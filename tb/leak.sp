@@ -14,12 +14,23 @@ Ibias ib_ota vss 10u
 
 * Sin closed, Sp open, T-switch open with mid at vcm, S2 open, S1 closed, plates at vcm.
 * The OTA output and out are held at vcm, so the OTA needs no loop around it.
+* isolate=1 gives the isolate state instead: Sin open, Sp closed.
+.param isolate=0
 Von on vss {vdd}
+.if (isolate == 1)
+Xcore iin out out vcm ib_ota vss on vss on on vss vcm vcm vcm vcm vcm vcm vdda vss hc_core
+.else
 Xcore iin out out vcm ib_ota vss on on vss on vss vcm vcm vcm vcm vcm vcm vdda vss hc_core
+.endif
 Vout out 0 0
 
-* iin, and through Sin the summing node, held at vcm; positive = charge lost from the node
+* iin, and through Sin the summing node, held at vcm; positive = charge lost from the node.
+* In isolate Sp holds iin, and the meter holds the summing node alone.
+.if (isolate == 1)
+Vmeter 0 xcore.sum 0
+.else
 Vmeter 0 iin 0
+.endif
 
 .option gmin=1e-22 abstol=1e-20 reltol=1e-6 vntol=1e-12
 .control
