@@ -744,18 +744,87 @@ Idle-clock skipping
    Counts and final state equal those of every-clock stepping at 30 pA, 3 nA, 300 nA,
    1 uA and 4.4 uA over two windows each (tests/test_model.py).
 
-The stretch linearity from 100 nA up
-   lin_err_1pa_pct takes 100 s windows from 1 pA to 10 nA only. From 100 nA to 4 uA it
-   takes the 10 s windows of lin_err_pct, which hold at least a million counts, so their
-   quantisation is below 1e-4 %; 100 s windows there would cost about 8 CPU-minutes a
-   corner. The stretch row gates nothing.
+The first window after reset
+   Each linearity point used to be the first window after reset. out starts that window
+   at vcm, about one count (Cf (vtrip - vcm) = 1.02 pC) below the trip point, so the
+   window reads floor(X - 0.02) counts for X counts of charge, while every later window
+   reads floor(X) or floor(X) + 1 as the integrator's state at its start falls. At 10 pA
+   over 10 s (X = 100.6 at typical) the first window read 100 counts (0.0 %) and later
+   ones 101 (+1.0 %) two times in three. Below a million counts a point now runs four
+   back-to-back windows and reports the worst of the last three. From a million counts up
+   (100 nA and above over 10 s, 10 nA over 100 s) a window costs seconds and one count is
+   1e-4 %, so the point is one window after a lead window of at least 1 ms and ten
+   counts, taken as both N - 1 and N + 1, which bound the two readings that a later
+   window can give. The stretch figure takes its points from 100 nA up from the 10 s
+   windows in the same way; 100 s windows there would cost about 8 CPU-minutes a corner.
+   The lead (harness option --lead) also serves the trim's and the agreement's charges
+   per count. The model now reads 1.0 % at every corner (10 pA over 10 s, and 1 pA over
+   100 s, one count in a hundred); at typical it read 0.64 % before.
+
+Agreement at 4 uA
+   The agreement row compares the model with the transistors at 0.5 uA, where the
+   residual is calibrated and the model's own dynamics hardly matter (the ramp's lag gives
+   0.07 % of the charge). The bench's transistor run is now the convert deck as it stands
+   at the trimmed code, 0.5 uA and then 4 uA to 42.5 us, measured as the convert bench
+   measures it (47 counts at 4 uA), in place of 26.5 us at 0.5 uA alone. At 4 uA the model
+   reads -0.036 % (typical), -0.073 % (slow_cold) and -0.025 % (fast_hot) against the
+   transistors, and -0.033, -0.065 and -0.020 % at 0.5 uA. The longer
+   run costs 2.7 times the old one (437 against 159 CPU-s at typical on a shared
+   machine).
+
+Trim parameters at 27 C
+   The model's trim took only the injection charges from runs at 27 C; the residual, GBW,
+   offset, leakage and comparator stayed at the corner's temperature, so the trim removed
+   drift that the real production trim at 27 C cannot see. Away from typical the bench
+   now runs every block deck twice, at the corner's temperature and at 27 C with the
+   corner's models, and the trim runs on the second set. The model's codes are 15, 7 and
+   25 at typical, slow_cold and fast_hot, the same as the trim bench's on transistors.
+   With the slow corner the residual is 1.18 % at 27 C against 0.94 % at -15 C, a
+   difference that the model's figures at slow_cold now keep.
+
+Residual against Cs, and the isolate leakage
+   The residual was taken at 65 pF and held for every Cs. model/residual.sp now runs at
+   9 and 65 pF, and the harness interpolates between the two for its --cs and holds the
+   end values beyond them: 0.432 and 0.379 % at typical, 1.091 and 0.940 % at slow_cold,
+   0.184 and 0.195 % at fast_hot.
+   In isolate the model kept the integrate-state leakage, though Sp then holds iin and
+   its diffusions are off the summing node. tb/leak.sp has a parameter isolate (default
+   0, the integrate state that its rows use, with the same figures as before) which opens
+   Sin, closes Sp and puts the meter on the summing node itself: 1.46 fA against 2.76 fA
+   at typical, 4.58 against 8.30 fA at slow MOS and 55 C.
+
+The low end at the larger 55 C leakage
+   Each corner's model ran with its own leakage, 7.39 fA at fast_hot, while the leakage is
+   largest at slow MOS and 55 C (8.30 fA). The bench now runs the leak deck at the slow
+   and the fast corner taken to 55 C, each header built from this run's by the corner
+   table of the specification (MOS and diode sections from the process, res, cap and hbt
+   from the corner, its supplies), and runs the low end (10 pA to 10 nA over 10 s) again
+   with the larger of the two. lin_err_hot_leak_pct is the worst of those points and the
+   10 s points from 100 nA up, where 8 fA moves a count by under 1e-5 %. It reads 1.0 %
+   at every corner, the same as lin_err_pct, since 8 fA is 0.08 % of 10 pA. Its row
+   holds at fast_hot, the hot corner.
+
+A circuit fault that moves the model
+   The fault first proposed for the model was an off switch's gate returned to vcm
+   instead of 0 V. In the leak deck every node of the summing node's switches sits at
+   vcm, so a channel has no voltage across it at any gate voltage: with the gates of Mt1,
+   Sp and S2 on vcm the deck read 7.3911 and 8.30314 fA (the extracted core with the
+   fast and slow MOS models at 55 C), the same as with them at 0 V to the last digit. A
+   slip that does defeat the source shifting is the T-switch's shunt Mt3 returning mid to
+   vss instead of vcm: Mt1 then holds 1.5 V at zero gate-source voltage. Drawn that way
+   in a copy (tests/faults/tswitch_mid_vss.patch, schematic and layout script, LVS
+   matched), the leak deck read 1321.8 fA at fast_hot and 40.8 fA at slow_cold taken to
+   55 C (`signoff sim` of the leak bench, extracted). The fault entry holds the model's
+   hot-leakage row to it.
 
 What the model leaves out
-   The residual is measured at 65 pF and code 16 and held constant, so its change with Cs
-   (about 0.7 % from 9 to 65 pF by the plan's estimate) is not modelled; the bursts of the
-   logic bench at 9 pF use it too. The comparator has one delay for each direction, which
-   does not vary with out's slope. v_sum_min (-0.6 V, where the junctions on the summing
-   node conduct) is a set value, not a simulated one.
+   The residual is measured at code 16 and interpolated straight between 9 and 65 pF; no
+   run checks the straight line in between. The loop's unity-gain frequencies come from
+   the loop deck at the bench's Cs alone. The comparator has one delay for each
+   direction, which does not vary with out's slope. v_sum_min (-0.6 V, where the
+   junctions on the summing node conduct) is a set value, not a simulated one. The
+   harness holds one state for a whole run, so it gives the model the leakage of that
+   state; a run that changes state midway would keep the first one's.
 
 Noise read on the wrong node
    The first noise deck read the array's right plate against ground and gave 169 uV in

@@ -132,6 +132,17 @@ def test_skipped_clocks_count_as_every_clock(harness, current):
         assert skipped["evaluated_clocks"] < 0.5 * skipped["clocks"]
 
 
+@pytest.mark.parametrize("current", [30e-12, 300e-9])
+def test_skipped_clocks_count_as_every_clock_after_a_lead(harness, current):
+    window, lead = (0.3, 0.05) if current < 1e-9 else (0.005, 1e-3)
+    skipped = counts(harness, PARAMETERS, current, window, CODE, "--windows", "2",
+                     "--lead", repr(lead))
+    stepped = counts(harness, PARAMETERS, current, window, CODE, "--windows", "2",
+                     "--lead", repr(lead), "--every-clock")
+    for name in ("lead_counts", "n_counts_1", "n_counts_2", "clocks", "out_end_v"):
+        assert skipped[name] == stepped[name], name
+
+
 def test_burst_above_full_scale(harness):
     """10 uA for 10 us: the sequencer runs at its ceiling, overload rises, and the sag of
     the railed node makes every count carry more than its charge."""
