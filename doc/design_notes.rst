@@ -795,14 +795,15 @@ Residual against Cs, and the isolate leakage
 
 The low end at the larger 55 C leakage
    Each corner's model ran with its own leakage, 7.39 fA at fast_hot, while the leakage is
-   largest at slow MOS and 55 C (8.30 fA). The bench now runs the leak deck at the slow
-   and the fast corner taken to 55 C, each header built from this run's by the corner
-   table of the specification (MOS and diode sections from the process, res, cap and hbt
-   from the corner, its supplies), and runs the low end (10 pA to 10 nA over 10 s) again
-   with the larger of the two. lin_err_hot_leak_pct is the worst of those points and the
-   10 s points from 100 nA up, where 8 fA moves a count by under 1e-5 %. It reads 1.0 %
-   at every corner, the same as lin_err_pct, since 8 fA is 0.08 % of 10 pA. Its row
-   holds at fast_hot, the hot corner.
+   largest at slow MOS and 55 C (8.30 fA). A bench of its own (model_low, the model bench
+   with --low-end) runs the leak deck at the slow and the fast corner taken to 55 C, each
+   header built from this run's by the corner table of the specification (MOS and diode
+   sections from the process, res, cap and hbt from the corner, its supplies), trims the
+   model, and runs the low end (10 pA to 10 nA over 10 s) with the larger of the two
+   leakages; from 100 nA up 8 fA moves a count by under 1e-5 %. It needs no transistor
+   run, so it costs block runs alone (101 CPU-s at fast_hot on a shared machine), and so
+   does its fault. At fast_hot it reads 1.0 %, the same as lin_err_pct, since 8 fA is
+   0.08 % of 10 pA.
 
 A circuit fault that moves the model
    The fault first proposed for the model was an off switch's gate returned to vcm
@@ -815,7 +816,10 @@ A circuit fault that moves the model
    in a copy (tests/faults/tswitch_mid_vss.patch, schematic and layout script, LVS
    matched), the leak deck read 1321.8 fA at fast_hot and 40.8 fA at slow_cold taken to
    55 C (`signoff sim` of the leak bench, extracted). The fault entry holds the model's
-   hot-leakage row to it.
+   hot-leakage row to it: with the patch model_low reads 14 % at fast_hot (10 pA over
+   10 s, 1.32 pA of leakage), and the full model bench there read 14 % for lin_err_pct
+   and 133 % for the stretch, while both agreement rows held, since the model and the
+   transistors see the same leakage.
 
 What the model leaves out
    The residual is measured at code 16 and interpolated straight between 9 and 65 pF; no

@@ -3,9 +3,10 @@
 Every block run uses the corner's models and the cells of this run ($SIGNOFF_HEADER,
 $SIGNOFF_NETLIST), the model runs in build/model/hc_cfc_bench, and the model's charge
 per count at 0.5 uA and at 4 uA is held against a convert run on transistors at the
-same code.
+same code. With --low-end the bench runs the low end at the larger 55 C leakage alone.
 """
 
+import argparse
 import math
 import os
 import re
@@ -395,78 +396,70 @@ def model_trim(parameters, cs):
     return trim.choose(measure)
 
 
-def main():
+# the points below a million counts in 10 s, where the leakage can move a count
+LOW_END = [(current, label) for current, label in LINEARITY
+           if current * LINEARITY_WINDOW / COUNT_CHARGE < MANY_COUNTS]
+
+
+def parameter_figures(values, name=""):
+    return {
+        f"vos{name}_mv": values["vos"] * 1e3,
+        f"cf{name}_pf": values["cf"] * 1e12,
+        f"c_par{name}_ff": values["c_par"] * 1e15,
+        f"c_array{name}_pf": values["c_array"] * 1e12,
+        f"q_base{name}_fc": values["q_base"] * 1e15,
+        **{f"q_bit{k}{name}_fc": values[f"q_bit{k}"] * 1e15 for k in range(5)},
+        f"gbw{name}_mhz": values["gbw"] * 1e-6,
+        f"f_settle{name}_mhz": values["f_settle"] * 1e-6,
+        f"residual_9p{name}_pct": 100.0 * values["residual_low"],
+        f"residual_65p{name}_pct": 100.0 * values["residual_high"],
+        f"t_plate{name}_ns": values["t_plate"] * 1e9,
+        f"vtrip_hi{name}_mv": (values["vtrip_hi"] - VTH) * 1e3,
+        f"vtrip_lo{name}_mv": (values["vtrip_lo"] - VTH) * 1e3,
+        f"t_cmp_rise{name}_ns": values["t_cmp_rise"] * 1e9,
+        f"t_cmp_fall{name}_ns": values["t_cmp_fall"] * 1e9,
+        f"i_leak{name}_fa": values["i_leak"] * 1e15,
+        f"i_leak_isolate{name}_fa": values["i_leak_isolate"] * 1e15,
+        f"out_hi{name}_v": values["out_hi"],
+        f"out_lo{name}_v": values["out_lo"],
+    }
+
+
+def full_bench(folder, header, netlist, corner_temp, cs, values, parameters, trim_parameters):
+    """The trim, both linearity sweeps and the agreement with a transistor run."""
     figures = {}
-    try:
-        folder, header, netlist = trim_bench.environment()
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-        corner_temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-        # `--at csrc=...` runs the model and the transistors with another Cs
-        cs = number(os.environ.get("SIGNOFF_CSRC", "65p"))
-        netlist_path = Path(netlist)
+    cpu = children_cpu()
+    result = model_trim(trim_parameters, cs)
+    code = result.code
+    errors, firsts = linearity(parameters, code, LINEARITY, LINEARITY_WINDOW, cs)
+    errors_low, firsts_low = linearity(parameters, code, LINEARITY_LOW, LINEARITY_LOW_WINDOW,
+                                       cs)
+    q_model = {current: model_charge(parameters, code, current, AGREE_WINDOW, cs)
+               for current in (AGREE_LOW, AGREE_HIGH)}
+    figures["cpu_model_s"] = children_cpu() - cpu
 
-        # parameters at the corner, and wholly at 27 C for the production trim
-        cpu = children_cpu()
-        values = block_parameters(folder, header, netlist_path, corner_temp, cs)
-        if corner_temp == TRIM_TEMP:
-            trim_values = values
-        else:
-            trim_values = block_parameters(folder, header, netlist_path, TRIM_TEMP, cs, "_27c")
-        hot = hot_leakage(folder, header, netlist_path)
-        hot_values = dict(values, i_leak=worst([hot["ss"], hot["ff"]]))
-        parameters = folder / "model.params"
-        trim_parameters = folder / "model_trim.params"
-        hot_parameters = folder / "model_hot_leak.params"
-        source = "written by hyalinecharge.model_bench from its block runs"
-        write_parameters(parameters, values,
-                         f"model parameters at {corner}, {corner_temp:g} C, {source}")
-        write_parameters(trim_parameters, trim_values,
-                         f"model parameters at {corner} taken to 27 C, for the trim, {source}")
-        write_parameters(hot_parameters, hot_values,
-                         f"model parameters at {corner} with the larger 55 C leakage, {source}")
-        cpu_blocks = children_cpu() - cpu
+    cpu = children_cpu()
+    transistor = transistor_charges(folder, header, netlist, code, corner_temp, cs)
+    figures["cpu_transistor_s"] = children_cpu() - cpu
 
-        # production trim on the model, then the sweeps
-        cpu = children_cpu()
-        result = model_trim(trim_parameters, cs)
-        code = result.code
-        errors, firsts = linearity(parameters, code, LINEARITY, LINEARITY_WINDOW, cs)
-        errors_low, firsts_low = linearity(parameters, code, LINEARITY_LOW,
-                                           LINEARITY_LOW_WINDOW, cs)
-        # From 100 nA up the leakage moves a count by under 1e-5 %: those points stay.
-        low_end = [(current, label) for current, label in LINEARITY
-                   if current * LINEARITY_WINDOW / COUNT_CHARGE < MANY_COUNTS]
-        errors_hot, _ = linearity(hot_parameters, code, low_end, LINEARITY_WINDOW, cs)
-        q_model = {current: model_charge(parameters, code, current, AGREE_WINDOW, cs)
-                   for current in (AGREE_LOW, AGREE_HIGH)}
-        cpu_model = children_cpu() - cpu
-
-        cpu = children_cpu()
-        transistor = transistor_charges(folder, header, netlist_path, code, corner_temp, cs)
-        cpu_transistor = children_cpu() - cpu
-    except (BenchError, trim_bench.BenchError, MeasurementError, OSError, ValueError) as error:
-        print(f"model bench failed: {error}")
-        return 1
-
-    above = {label: errors[label] for current, label in LINEARITY
-             if current * LINEARITY_WINDOW / COUNT_CHARGE >= MANY_COUNTS}
-    figures["code"] = code
-    figures["trim_err_pct"] = result.error_pct
-    figures["lin_err_pct"] = abs(worst(errors.values()))
-    figures["lin_err_1pa_pct"] = abs(worst(list(errors_low.values()) + list(above.values())))
-    figures["lin_err_hot_leak_pct"] = abs(worst(list(errors_hot.values())
-                                                + list(above.values())))
-    figures["agree_pct"] = 100.0 * (q_model[AGREE_LOW] / (transistor["q05_pc"] * 1e-12) - 1.0)
-    figures["agree4_pct"] = 100.0 * (q_model[AGREE_HIGH] / (transistor["q4_pc"] * 1e-12) - 1.0)
-    figures["q05_model_pc"] = q_model[AGREE_LOW] * 1e12
-    figures["q05_transistor_pc"] = transistor["q05_pc"]
-    figures["n05_transistor"] = transistor["n05"]
-    figures["bound05_transistor_pct"] = transistor["bound05_pct"]
-    figures["q4_model_pc"] = q_model[AGREE_HIGH] * 1e12
-    figures["q4_transistor_pc"] = transistor["q4_pc"]
-    figures["n4_transistor"] = transistor["n4"]
-    figures["bound4_transistor_pct"] = transistor["bound4_pct"]
-    figures["cs_pf"] = cs * 1e12
+    # the stretch takes its points from 100 nA up from the 10 s windows
+    above = [errors[label] for current, label in LINEARITY if (current, label) not in LOW_END]
+    figures.update({
+        "code": code,
+        "trim_err_pct": result.error_pct,
+        "lin_err_pct": abs(worst(errors.values())),
+        "lin_err_1pa_pct": abs(worst(list(errors_low.values()) + above)),
+        "agree_pct": 100.0 * (q_model[AGREE_LOW] / (transistor["q05_pc"] * 1e-12) - 1.0),
+        "agree4_pct": 100.0 * (q_model[AGREE_HIGH] / (transistor["q4_pc"] * 1e-12) - 1.0),
+        "q05_model_pc": q_model[AGREE_LOW] * 1e12,
+        "q05_transistor_pc": transistor["q05_pc"],
+        "n05_transistor": transistor["n05"],
+        "bound05_transistor_pct": transistor["bound05_pct"],
+        "q4_model_pc": q_model[AGREE_HIGH] * 1e12,
+        "q4_transistor_pc": transistor["q4_pc"],
+        "n4_transistor": transistor["n4"],
+        "bound4_transistor_pct": transistor["bound4_pct"],
+    })
     for label, error in errors.items():
         figures[f"err_{label}_pct"] = error
     for label, error in firsts.items():
@@ -475,37 +468,77 @@ def main():
         figures[f"err100s_{label}_pct"] = error
     for label, error in firsts_low.items():
         figures[f"err100s_first_{label}_pct"] = error
-    for label, error in errors_hot.items():
-        figures[f"err_hot_leak_{label}_pct"] = error
-    for name, source in (("", values), ("_27c", trim_values)):
-        figures.update({
-            f"vos{name}_mv": source["vos"] * 1e3,
-            f"cf{name}_pf": source["cf"] * 1e12,
-            f"c_par{name}_ff": source["c_par"] * 1e15,
-            f"c_array{name}_pf": source["c_array"] * 1e12,
-            f"q_base{name}_fc": source["q_base"] * 1e15,
-            **{f"q_bit{k}{name}_fc": source[f"q_bit{k}"] * 1e15 for k in range(5)},
-            f"gbw{name}_mhz": source["gbw"] * 1e-6,
-            f"f_settle{name}_mhz": source["f_settle"] * 1e-6,
-            f"residual_9p{name}_pct": 100.0 * source["residual_low"],
-            f"residual_65p{name}_pct": 100.0 * source["residual_high"],
-            f"t_plate{name}_ns": source["t_plate"] * 1e9,
-            f"vtrip_hi{name}_mv": (source["vtrip_hi"] - VTH) * 1e3,
-            f"vtrip_lo{name}_mv": (source["vtrip_lo"] - VTH) * 1e3,
-            f"t_cmp_rise{name}_ns": source["t_cmp_rise"] * 1e9,
-            f"t_cmp_fall{name}_ns": source["t_cmp_fall"] * 1e9,
-            f"i_leak{name}_fa": source["i_leak"] * 1e15,
-            f"i_leak_isolate{name}_fa": source["i_leak_isolate"] * 1e15,
-            f"out_hi{name}_v": source["out_hi"],
-            f"out_lo{name}_v": source["out_lo"],
-        })
+    return figures
+
+
+def low_end_bench(folder, header, netlist, corner, cs, values, trim_parameters):
+    """The trim, then the low end with the larger of the slow and fast MOS leakages at
+    55 C. No transistor run, so that a fault on it costs little."""
+    figures = {}
+    cpu = children_cpu()
+    hot = hot_leakage(folder, header, netlist)
+    hot_parameters = folder / "model_hot_leak.params"
+    write_parameters(hot_parameters, dict(values, i_leak=worst([hot["ss"], hot["ff"]])),
+                     f"model parameters at {corner} with the larger 55 C leakage, written "
+                     f"by hyalinecharge.model_bench from its block runs")
+    figures["cpu_hot_leak_s"] = children_cpu() - cpu
+
+    cpu = children_cpu()
+    result = model_trim(trim_parameters, cs)
+    errors, _ = linearity(hot_parameters, result.code, LOW_END, LINEARITY_WINDOW, cs)
+    figures["cpu_model_s"] = children_cpu() - cpu
     figures.update({
+        "code": result.code,
+        "lin_err_hot_leak_pct": abs(worst(errors.values())),
         "i_leak_ss_55c_fa": hot["ss"] * 1e15,
         "i_leak_ff_55c_fa": hot["ff"] * 1e15,
-        "cpu_blocks_s": cpu_blocks,
-        "cpu_model_s": cpu_model,
-        "cpu_transistor_s": cpu_transistor,
     })
+    for label, error in errors.items():
+        figures[f"err_hot_leak_{label}_pct"] = error
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--low-end", action="store_true",
+                        help="the low end at the larger 55 C leakage alone")
+    args = parser.parse_args(argv)
+    try:
+        folder, header, netlist = trim_bench.environment()
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        corner_temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        # `--at csrc=...` runs the model and the transistors with another Cs
+        cs = number(os.environ.get("SIGNOFF_CSRC", "65p"))
+        netlist = Path(netlist)
+
+        # parameters at the corner, and wholly at 27 C for the production trim
+        cpu = children_cpu()
+        values = block_parameters(folder, header, netlist, corner_temp, cs)
+        if corner_temp == TRIM_TEMP:
+            trim_values = values
+        else:
+            trim_values = block_parameters(folder, header, netlist, TRIM_TEMP, cs, "_27c")
+        parameters = folder / "model.params"
+        trim_parameters = folder / "model_trim.params"
+        source = "written by hyalinecharge.model_bench from its block runs"
+        write_parameters(parameters, values,
+                         f"model parameters at {corner}, {corner_temp:g} C, {source}")
+        write_parameters(trim_parameters, trim_values,
+                         f"model parameters at {corner} taken to 27 C, for the trim, {source}")
+        cpu_blocks = children_cpu() - cpu
+
+        if args.low_end:
+            figures = low_end_bench(folder, header, netlist, corner, cs, values,
+                                    trim_parameters)
+        else:
+            figures = full_bench(folder, header, netlist, corner_temp, cs, values, parameters,
+                                 trim_parameters)
+    except (BenchError, trim_bench.BenchError, MeasurementError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}")
+        return 1
+
+    figures.update({"cs_pf": cs * 1e12, **parameter_figures(values),
+                    **parameter_figures(trim_values, "_27c"), "cpu_blocks_s": cpu_blocks})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -240,10 +240,11 @@ def test_deck_takes_cells_from_the_netlist(tmp_path):
         model_bench.deck(model_bench.LOOP, "title", "* no temperature\n", netlist, 27.0, {}, [])
 
 
-def test_bench_without_its_run_fails_with_no_figure(tmp_path):
+@pytest.mark.parametrize("options", [[], ["--low-end"]])
+def test_bench_without_its_run_fails_with_no_figure(tmp_path, options):
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, "-m", "hyalinecharge.model_bench"],
+    result = subprocess.run([sys.executable, "-m", "hyalinecharge.model_bench", *options],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert model_bench.figures_of(result.stdout) == {}
