@@ -791,7 +791,10 @@ Residual against Cs, and the isolate leakage
    its diffusions are off the summing node. tb/leak.sp has a parameter isolate (default
    0, the integrate state that its rows use, with the same figures as before) which opens
    Sin, closes Sp and puts the meter on the summing node itself: 1.46 fA against 2.76 fA
-   at typical, 4.58 against 8.30 fA at slow MOS and 55 C.
+   at typical, 4.58 against 8.30 fA at slow MOS and 55 C. Against the transistors at
+   9 pF (`signoff sim signoff/hyalinecharge.toml model --corner typical --at csrc=9p`,
+   which runs the model and the convert deck with that Cs; run once, outside CI) the model
+   reads -0.037 % at 0.5 uA and -0.139 % at 4 uA, at code 15 as at 65 pF.
 
 The low end at the larger 55 C leakage
    Each corner's model ran with its own leakage, 7.39 fA at fast_hot, while the leakage is
