@@ -768,9 +768,8 @@ Agreement at 4 uA
    at the trimmed code, 0.5 uA and then 4 uA to 42.5 us, measured as the convert bench
    measures it (47 counts at 4 uA), in place of 26.5 us at 0.5 uA alone. At 4 uA the model
    reads -0.036 % (typical), -0.073 % (slow_cold) and -0.025 % (fast_hot) against the
-   transistors, and -0.033, -0.065 and -0.020 % at 0.5 uA. The longer
-   run costs 2.7 times the old one (437 against 159 CPU-s at typical on a shared
-   machine).
+   transistors, and -0.033, -0.065 and -0.020 % at 0.5 uA. The longer run costs 2.7 times
+   the old one (437 against 159 CPU-s at typical on a shared machine).
 
 Trim parameters at 27 C
    The model's trim took only the injection charges from runs at 27 C; the residual, GBW,
@@ -786,9 +785,8 @@ Residual against Cs, and the isolate leakage
    The residual was taken at 65 pF and held for every Cs. model/residual.sp now runs at
    9 and 65 pF, and the harness interpolates between the two for its --cs and holds the
    end values beyond them: 0.432 and 0.379 % at typical, 1.091 and 0.940 % at slow_cold,
-   0.184 and 0.195 % at fast_hot.
-   In isolate the model kept the integrate-state leakage, though Sp then holds iin and
-   its diffusions are off the summing node. tb/leak.sp has a parameter isolate (default
+   0.184 and 0.195 % at fast_hot. In isolate the model kept the integrate-state leakage,
+   though Sp then holds iin and its diffusions are off the summing node. tb/leak.sp has a parameter isolate (default
    0, the integrate state that its rows use, with the same figures as before) which opens
    Sin, closes Sp and puts the meter on the summing node itself: 1.46 fA against 2.76 fA
    at typical, 4.58 against 8.30 fA at slow MOS and 55 C. Against the transistors at
@@ -809,11 +807,12 @@ The low end at the larger 55 C leakage
    0.08 % of 10 pA.
 
 A circuit fault that moves the model
-   The fault first proposed for the model was an off switch's gate returned to vcm
-   instead of 0 V. In the leak deck every node of the summing node's switches sits at
-   vcm, so a channel has no voltage across it at any gate voltage: with the gates of Mt1,
-   Sp and S2 on vcm the deck read 7.3911 and 8.30314 fA (the extracted core with the
-   fast and slow MOS models at 55 C), the same as with them at 0 V to the last digit. A
+   The design review ("Review of the model, the logic and the datasheet", M4) proposed an
+   off switch's gate returned to vcm instead of 0 V as the fault. In the leak deck every
+   node of the summing node's switches sits at vcm, so a channel has no voltage across it
+   at any gate voltage: with the gates of Mt1, Sp and S2 on vcm the deck read 7.3911 and
+   8.30314 fA (one ngspice run each, not kept, on the extracted core with the fast and
+   slow MOS models at 55 C), the same as with them at 0 V to the last digit. A
    slip that does defeat the source shifting is the T-switch's shunt Mt3 returning mid to
    vss instead of vcm: Mt1 then holds 1.5 V at zero gate-source voltage. Drawn that way
    in a copy (tests/faults/tswitch_mid_vss.patch, schematic and layout script, LVS
