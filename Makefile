@@ -90,7 +90,7 @@ flow-png:
 # Outside CI: the datasheet's characterisation runs, each into its own folder of build/long.
 # Two simulations at once at most. convert_ref runs here with the board's 50 ohm and 100 nF.
 LONG := build/long
-MODEL_PARAMS ?= tests/cases/model_typical.params
+MODEL_PARAMS ?= tests/cases/model_bench_typical.params
 LOW_RUN := --corner typical --samples 0 -j 2 --at code=15 --at probe=1 --at t_stop=29.5u
 
 # reference-sweep goes last: its 1 kohm case misses the reference row's limit, which

@@ -951,7 +951,8 @@ falls with the comparator, and window_overload marks every window in which it wa
 
 The figures below are from the real-number model (`make overload-sweep`,
 hyalinecharge/overload.py: the built model with the parameters that the model bench wrote
-at typical, tests/cases/model_typical.params, code 15, 65 pF unless given). Steady currents
+at typical from its block runs on the extracted core, tests/cases/model_bench_typical.params,
+code 15, 65 pF unless given). Steady currents
 are read over the second and third of three 200 us windows, against the reading at 4 uA.
 
 .. list-table:: Steady currents (model, typical, 65 pF)
@@ -963,34 +964,34 @@ are read over the second and third of three 200 us windows, against the reading 
      - longest run of injections two clocks apart
      - overload
    * - 4.0 uA
-     - 800, 801
+     - 801, 800
      - 0
      - 3
      - never
    * - 4.5 uA
-     - 900, 900
-     - -0.06 %
+     - 900, 901
+     - -0.01 %
      - 5
      - never
    * - 4.65 uA
-     - 930, 929
-     - -0.12 %
+     - 930, 930
+     - -0.06 %
      - 7
      - never
    * - 4.8 uA
-     - 959, 960
-     - -0.11 %
+     - 960, 960
+     - -0.06 %
      - 12
      - never
    * - 4.9 uA
-     - 980, 979
+     - 979, 980
      - -0.11 %
-     - 24
+     - 25
      - raised, both windows flagged
    * - 5.0 uA
-     - 1000, 999
+     - 999, 1000
      - -0.11 %
-     - 768
+     - 1296
      - raised
    * - 5.2 uA
      - 1000, 1000
@@ -1039,7 +1040,7 @@ charge more than on its length. On a 1 uA current:
      - no, 0
    * - 10 uA for 2 us
      - yes, 0
-     - yes, 3
+     - yes, 2
    * - 10 uA for 4 us
      - yes, 4
      - yes, 11
@@ -1049,8 +1050,8 @@ charge more than on its length. On a 1 uA current:
 
 An unflagged burst lost no count in these runs, because its charge beyond full scale stays
 on Cf and Cs and is counted afterwards; the loss comes with a deep sag, sooner with a small
-Cs. The counts lost are within one count of quantisation. The model holds the injection
-residual of 65 pF at every Cs, and clamps sum at -0.6 V, where the junctions on it conduct
+Cs. The counts lost are within one count of quantisation. The model interpolates the
+injection residual between its runs at 9 and 65 pF, and clamps sum at -0.6 V, where the junctions on it conduct
 (see "What the model leaves out" in the design notes).
 
 .. list-table:: Behaviour out of range

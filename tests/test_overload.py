@@ -7,7 +7,7 @@ from hyalinecharge import overload
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "hc_cfc_bench"
-PARAMS = ROOT / "tests" / "cases" / "model_typical.params"
+PARAMS = ROOT / "tests" / "cases" / "model_bench_typical.params"
 
 
 def fake_model(tmp_path, text, status=0):
