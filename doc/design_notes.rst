@@ -757,7 +757,7 @@ The first window after reset
    counts, taken as both N - 1 and N + 1, which bound the two readings that a later
    window can give. The stretch figure takes its points from 100 nA up from the 10 s
    windows in the same way; 100 s windows there would cost about 8 CPU-minutes a corner.
-   The lead (harness option --lead) also serves the trim's and the agreement's charges
+   The leading window (harness option --lead) also serves the trim's and the agreement's charges
    per count. The model now reads 1.0 % at every corner (10 pA over 10 s, and 1 pA over
    100 s, one count in a hundred); at typical it read 0.64 % before.
 

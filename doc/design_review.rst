@@ -10,7 +10,8 @@ corners, which added L1 to L8. A reading of the converter with its core drawn an
 extracted, from a whole CI run and held-out convert runs, added L9 to L12. The planned
 isolated p-well of the summing-node switches (I1 to I3) and the work beyond the
 specification (B1 to B5) were reviewed before they were built; their rows say so, and each
-is covered when its part is built.
+is covered when its part is built. A reading of the model, the logic and the datasheet, from a whole
+CI run with every row met, added M1 to M6, G1 to G5 and D1 to D8.
 
 .. list-table::
    :header-rows: 1
@@ -358,3 +359,127 @@ is covered when its part is built.
        (unconstrained endpoints among them) add into flow.violations. The wires are timed
        from one OpenRCX extraction with the platform's rules, read at both corners.
      - The flow bench; tests/test_flow.py with missing and garbled reports.
+   * - M1
+     - Each linearity point was the first window after reset, which misses about one
+       count because out starts at vcm: 10 pA over 10 s read 0.0 % while later windows
+       read +1.0 % two times in three.
+     - serious
+     - Points under a million counts run four back-to-back windows and report the worst
+       of the last three. From a million counts up a point is one window after a leading
+       window, read as both N - 1 and N + 1 (1e-4 % at most). The trim's and the
+       agreement's charges also come from a window after a leading one.
+     - tests/test_model.py (the first window reads 0 % and the point reports +1 %); the
+       model bench at three corners (1.0 % at each).
+   * - M2
+     - The agreement row at 0.5 uA barely exercises the model's own physics: a GBW ten
+       times wrong moved it by 0.6 %, inside +-2 %, while at 4 uA it would be off by about
+       5 %.
+     - serious
+     - The locked row stays. The model bench's transistor run is the convert deck (0.5 uA
+       then 4 uA, at least 40 counts at 4 uA) at the trimmed code, and the row
+       model_agreement_4u holds the model's charge per count at 4 uA within +-2 % of it at
+       every corner.
+     - The model bench at three corners.
+   * - M3
+     - The model's trim took only the injection charges from 27 C runs, so it trimmed away
+       a drift of the residual, GBW, offset, leakage and comparator that the production
+       trim at 27 C cannot see.
+     - serious
+     - Every block deck of the model also runs at 27 C with the corner's models, and the
+       model's trim uses only that set (at typical the corner's own runs).
+     - The model bench's trim code at each corner against the transistor trim's (15, 7 and
+       25 both).
+   * - M4
+     - No planted circuit fault moved a row of the model: trim_gating is absorbed by the
+       model's trim. The candidate of an off switch's gate on vcm leaks nothing in the
+       leak deck, whose switch nodes all sit at vcm (7.3911 and 8.3031 fA, the same as
+       with the gates at 0 V).
+     - serious
+     - The planted fault tswitch_mid_vss returns the T-switch's mid node to vss instead
+       of vcm in the schematic and the layout (LVS still matches). trim_gating stays.
+     - The fault's row model_linearity_hot_leak (bench model_low at fast_hot) reads 14 %
+       against 5 % with it, because the summing node then leaks 1.32 pA (leak deck,
+       fast_hot, extracted).
+   * - M5
+     - The residual was taken at 65 pF and held for every Cs, and in isolate the model kept
+       the integrate-state leakage.
+     - minor
+     - The residual comes from runs at 9 and 65 pF and is interpolated for the model's
+       Cs. The isolate leakage comes from tb/leak.sp in its isolate state (parameter
+       isolate, default the integrate state as before).
+     - The harness's tests; one model bench run at typical with 9 pF outside CI (model
+       against transistors -0.037 % at 0.5 uA and -0.139 % at 4 uA).
+   * - M6
+     - The model ran the low end with the corner's own leakage only, though the leakage is
+       largest at slow MOS and 55 C.
+     - minor
+     - The bench model_low runs the leak deck at ss and ff taken to 55 C and runs the low
+       end (10 pA to 10 nA, 10 s windows) again with the larger of the two.
+     - The row model_linearity_hot_leak at fast_hot.
+   * - D1
+     - An integrator has no block to place: only the core is drawn, and there is no
+       drawn macro with pins, abstract or LVS.
+     - serious
+     - Every block drawn, then the analog part and the logic as one drawn macro with its
+       pins, an abstract and LVS, in that order.
+     - Not built: later work beyond the specification (every_block_drawn on
+       signoff/pending; the macro after it).
+   * - D2
+     - Nothing stated what the chip around the IP must supply, and every bench fed the
+       references through 50 ohm with 100 nF, which no chip holds.
+     - serious
+     - The datasheet's requirements table for vcm, vchg, vth and the clock: value,
+       tolerance and effect, vcm's drift within a window, DC and peak currents (vchg
+       sources the chamber's current, vcm carries the parasitics' share in integrate),
+       and a source resistance under 500 ohm at any decoupling, or R x C_dec well under a
+       clock.
+     - The row reference_step (bench convert_ref at typical, 500 ohm with 300 pF on chip,
+       -0.057 % against +-0.2 %); `make reference-sweep` with 2 nF (500 ohm met, 1 kohm
+       missed, as the bound predicts).
+   * - D3
+     - The features promised 10 pA to 4 uA and under 10 fA, and only the last section
+       said that the IP has no pad and that the kit's analog pad leaks hundreds of pA.
+     - serious
+     - The pad's leakage and the input connection that the low end needs stand beside
+       the claims.
+     - The datasheet's features.
+   * - D4
+     - No operating conditions, ratings or supply sequence, and one power-up run at
+       typical with vddd present from the start.
+     - serious
+     - Tables of operating conditions and absolute maximum ratings from the kit's process
+       specification, with the note that the kit rates the hv gate at 3.3 V while vdda
+       runs to 3.6 V. Power-up at the extreme corners and with vddd after vdda; the reset
+       and the clock that release needs.
+     - Rows powerup_slow_cold (65 pF), powerup_fast_hot (9 pF) and powerup_vddd_late
+       (typical, 65 pF).
+   * - D5
+     - The overload threshold and the longest run at 4 uA came from no run, and nothing
+       described 4 to 5 uA, the recovery, a positive current or a stopped clock.
+     - minor
+     - A model sweep from 4 to 6 uA with the flag, counts, recovery and bursts, and a
+       table of behaviour out of range.
+     - `make overload-sweep`; tests/test_overload.py.
+   * - D6
+     - The charge rows were at 65 pF alone, and no budget added the trim rounding, Cs,
+       drift, references and clock against +-2 %.
+     - minor
+     - The charge per count at 9, 22 and 65 pF, and an error budget.
+     - `make cs-sweep` (typical).
+   * - D7
+     - No drift of the trimmed charge at one process, supply sensitivity, power of each
+       supply, leakage at 27 C or offset of iin from vcm.
+     - minor
+     - Those figures in the datasheet, each with its run.
+     - `make drift`, `make supply`, `make leak-typical`, the cs-sweep's probe, and the
+       power bench's p_vdda_mw and p_vddd_mw.
+   * - D8
+     - The leakage row's wording and sign, no met or unmet column, 10 s and 100 s windows
+       joined in one curve, the noise per count given two ways, and the logic's DRC said
+       to have been run by hand.
+     - minor
+     - Each corrected: the leakage rows name the integrate state and the sign (the locked
+       wording too), the electrical table has a met column, the plot marks the 100 s
+       points, the noise reads 126.7 aC in both documents, and the DRC is said to have been
+       run once outside CI without the density and extra rules.
+     - The datasheet and doc/datasheet.py.

@@ -285,7 +285,7 @@ def test_point_of_many_counts_takes_both_readings(bench_harness, monkeypatch):
 
 
 def test_lead_window_comes_first(harness):
-    """The lead window holds the start from vcm; the windows after it are whole counts."""
+    """The leading window holds the start from vcm; the windows after it are whole counts."""
     values = read(PARAMETERS)
     current, lead, window = 1e-6, 1e-3, 0.01
     found = counts(harness, PARAMETERS, current, window, CODE, "--lead", repr(lead),
