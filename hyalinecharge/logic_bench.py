@@ -53,8 +53,8 @@ def icarus(work, bench, label, name, sources):
 
 
 def reset_test(work, name, sources):
-    """Unknown output bit-edges from reset to three windows after the last hold, for one view
-    of the logic."""
+    """Unknown output bit-edges from reset to three windows after the last hold, and the
+    states that the run was meant to pass through and did not, for one view of the logic."""
     run = icarus(work, RESET_TB, "reset", name, sources)
     figures = {}
     for key in FIGURES:
@@ -68,11 +68,15 @@ def reset_test(work, name, sources):
     unknown = figures["unknown_in_reset"] + figures["unknown_after_release"]
     if figures["edges"] == 0:
         raise BenchError(f"the reset test of the {name} view looked at no clock edge")
-    # nor does a clean run that skipped a state it was meant to pass through
-    if unknown == 0 and figures["missed"] > 0:
-        missed = re.findall(r"^missed (.+)$", run.stdout, re.M)
-        raise BenchError(f"the reset test of the {name} view missed: {'; '.join(missed)}")
-    return unknown
+    # A skipped state is a failed check of the logic, not a broken test: a sequencer that
+    # stops re-injecting never reaches overload, and must fail the bench rather than stop it.
+    missed = re.findall(r"^missed (?!= )(.+)$", run.stdout, re.M)
+    if len(missed) != figures["missed"]:
+        raise BenchError(f"reset_{name}.log: {len(missed)} missed states listed, "
+                         f"{figures['missed']} counted")
+    for what in missed:
+        print(f"reset test of the {name} view missed: {what}")
+    return unknown, figures["missed"]
 
 
 def edge_cases(work, name, sources):
@@ -114,8 +118,8 @@ def main(argv=None):
         if NETLIST.exists() and stale(NETLIST, RTL):
             raise BenchError(f"{NETLIST} is older than the RTL: run make build first")
         gate_sources = [NETLIST, *CELL_MODELS]
-        rtl = reset_test(work, "rtl", RTL)
-        gates = reset_test(work, "gates", gate_sources)
+        rtl, missed_rtl = reset_test(work, "rtl", RTL)
+        gates, missed_gates = reset_test(work, "gates", gate_sources)
         edges_rtl = edge_cases(work, "rtl", RTL)
         edges_gates = edge_cases(work, "gates", gate_sources)
         model = model_bench(work)
@@ -128,7 +132,9 @@ def main(argv=None):
     print(f"failures_model = {model}")
     print(f"failures_edges_rtl = {edges_rtl}")
     print(f"failures_edges_gates = {edges_gates}")
-    print(f"failures = {model + edges_rtl + edges_gates}")
+    print(f"failures_reset_rtl = {missed_rtl}")
+    print(f"failures_reset_gates = {missed_gates}")
+    print(f"failures = {model + edges_rtl + edges_gates + missed_rtl + missed_gates}")
     return 0
 
 

@@ -51,8 +51,8 @@ def isolate_no_reset(tmp_path_factory):
 
 
 def test_rtl_and_gates_leave_no_unknown_output(netlist, tmp_path):
-    assert logic_bench.reset_test(tmp_path, "rtl", logic_bench.RTL) == 0
-    assert logic_bench.reset_test(tmp_path, "gates", [netlist, *logic_bench.CELL_MODELS]) == 0
+    assert logic_bench.reset_test(tmp_path, "rtl", logic_bench.RTL) == (0, 0)
+    assert logic_bench.reset_test(tmp_path, "gates", [netlist, *logic_bench.CELL_MODELS]) == (0, 0)
     for view in ("rtl", "gates"):
         log = figures((tmp_path / f"reset_{view}.log").read_text())
         assert log["outputs"] == 39
@@ -65,30 +65,44 @@ def test_rtl_and_gates_leave_no_unknown_output(netlist, tmp_path):
 def test_a_register_left_out_of_reset_is_seen(window_no_reset, tmp_path):
     # n_counts is unknown on every edge until the first window after the hold ends
     rtl = [window_no_reset / "rtl" / p.name for p in logic_bench.RTL]
-    assert logic_bench.reset_test(tmp_path, "rtl", rtl) > 32 * 40
+    assert logic_bench.reset_test(tmp_path, "rtl", rtl)[0] > 32 * 40
     gates = synthesise(window_no_reset, tmp_path / "syn")
-    assert logic_bench.reset_test(tmp_path, "gates", [gates, *logic_bench.CELL_MODELS]) > 32 * 40
+    assert logic_bench.reset_test(tmp_path, "gates", [gates, *logic_bench.CELL_MODELS])[0] > 32 * 40
 
 
 def test_isolate_flop_left_out_of_reset_is_seen(isolate_no_reset, tmp_path):
     # The mode flop is seen only through in_en, from the end of the first hold on. The
     # earlier test, which looked five clocks after the release, passed it.
     rtl = [isolate_no_reset / "rtl" / p.name for p in logic_bench.RTL]
-    assert logic_bench.reset_test(tmp_path, "rtl", rtl) > 2 * 200
+    assert logic_bench.reset_test(tmp_path, "rtl", rtl)[0] > 2 * 200
     log = (tmp_path / "reset_rtl.log").read_text()
     assert re.search(r"^unknown in_en on \d+ edges$", log, re.M)
     gates = synthesise(isolate_no_reset, tmp_path / "syn")
-    assert logic_bench.reset_test(tmp_path, "gates", [gates, *logic_bench.CELL_MODELS]) > 2 * 200
+    assert logic_bench.reset_test(tmp_path, "gates", [gates, *logic_bench.CELL_MODELS])[0] > 2 * 200
 
 
-def test_reset_test_that_skips_a_state_gives_no_figure(tmp_path, monkeypatch):
+def test_reset_test_that_skips_a_state_counts_failures(tmp_path, monkeypatch, capsys):
     # the same test without its held comparator run never raises overload
     bench = tmp_path / "short_tb.sv"
     text = logic_bench.RESET_TB.read_text()
     assert text.count("comp_high(4000);") == 1
     bench.write_text(text.replace("comp_high(4000);", "comp_high(150);"))
     monkeypatch.setattr(logic_bench, "RESET_TB", bench)
-    with pytest.raises(logic_bench.BenchError, match="missed: 24 injections .*; overload"):
+    unknown, missed = logic_bench.reset_test(tmp_path, "rtl", logic_bench.RTL)
+    assert unknown == 0 and missed >= 2
+    out = capsys.readouterr().out
+    assert re.search(r"^reset test of the rtl view missed: 24 injections", out, re.M)
+    assert re.search(r"^reset test of the rtl view missed: overload", out, re.M)
+
+
+def test_reset_test_with_unlisted_missed_states_fails(tmp_path, monkeypatch):
+    bench = tmp_path / "unlisted_tb.sv"
+    text = logic_bench.RESET_TB.read_text()
+    assert text.count('$display("missed %s", what);') == 1
+    text = text.replace('$display("missed %s", what);', "")
+    bench.write_text(text.replace("comp_high(4000);", "comp_high(150);"))
+    monkeypatch.setattr(logic_bench, "RESET_TB", bench)
+    with pytest.raises(logic_bench.BenchError, match="missed states listed"):
         logic_bench.reset_test(tmp_path, "rtl", logic_bench.RTL)
 
 
@@ -100,7 +114,9 @@ def test_bench_prints_unknown_outputs_and_failures(netlist, tmp_path, monkeypatc
                                                 "unknown_outputs_gates": 0,
                                                 "unknown_outputs": 0, "failures_model": 3,
                                                 "failures_edges_rtl": 0,
-                                                "failures_edges_gates": 0, "failures": 3}
+                                                "failures_edges_gates": 0,
+                                                "failures_reset_rtl": 0,
+                                                "failures_reset_gates": 0, "failures": 3}
 
 
 def test_bench_that_cannot_run_its_cases_gives_no_figure(netlist, tmp_path, monkeypatch,
