@@ -31,6 +31,8 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 SOURCE = {
     "convert": "schematic, core extracted",
     "convert_ref": "schematic, core extracted",
+    "reference": "schematic, core extracted",
+    "model_low": "model",
     "trim": "schematic, core extracted",
     "powerup": "schematic, core extracted",
     "power": "schematic, core extracted, logic at transistor level",

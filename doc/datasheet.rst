@@ -321,8 +321,10 @@ such a ramp (startup row).
 The powerup bench (tb/powerup.sp) ramps vdda from 0 V over 10 us with 4 uA drawn from
 iin throughout and Cs starting at 0 V, releases rst_n at 12 us and measures the charge per
 count at 4 uA from the end of the reset hold, so that any charge left on Cs at the release
-shows in the figure. Each case below is a row of the project's own, judged like
-powerup_count (0.88 to 1.12 pC), with code 16 untrimmed.
+shows in the figure. The cases in CI are rows of the project's own, judged like
+powerup_count (0.88 to 1.12 pC), with code 16 untrimmed. The figures of the CI rows come
+from single `signoff sim` runs of the powerup bench on the present decks (schematic with
+the extracted core); the electrical table gives those of the last whole CI run.
 
 .. list-table::
    :header-rows: 1
@@ -334,33 +336,34 @@ powerup_count (0.88 to 1.12 pC), with code 16 untrimmed.
    * - vddd up from the start, vdda ramping
      - typical, 9 and 65 pF
      - 1.0090 and 1.0132 pC (49 each)
-     - powerup_count, CI run of fa67b1b
-   * - the same
-     - slow_cold, 65 pF
-     - 1.1052 pC (45)
-     - powerup_slow_cold
+     - powerup_count
    * - the same
      - fast_hot, 9 pF
      - 0.9195 pC (54)
      - powerup_fast_hot
    * - vddd rising from 0 V at 10 us over 1 us, after vdda's ramp
-     - typical, 65 pF
-     - 1.0132 pC (49)
-     - powerup_vddd_late
-   * - the same
-     - slow_cold, 65 pF; fast_hot, 9 pF
-     - 1.1052 pC (45); 0.9195 pC (54)
-     - outside CI, `signoff sim` of the powerup bench at each corner
+     - slow_cold, 65 pF
+     - 1.1052 pC (45)
+     - powerup_slow_cold_vddd_late
+   * - vddd up from the start
+     - slow_cold, 65 pF
+     - 1.1052 pC (45)
+     - outside CI, `signoff sim` of the powerup bench
+   * - vddd rising at 10 us
+     - typical, 65 pF; fast_hot, 9 pF
+     - 1.0132 pC (49); 0.9195 pC (54)
+     - outside CI, the same
 
-The slow_cold case takes 65 pF, since there the MIM unit is large (1.095 pC at code 16 and
-0.5 uA) and the figure sits nearest the upper limit, and 65 pF holds the most charge at
-the release and settles slowest through Sp. The fast_hot case takes 9 pF, since there the
-unit is small (0.917 pC) and 9 pF gave the lower of the two typical figures. The second
-order is judged at typical beside the first order's 65 pF run. With vddd at 0 V the
-up-shifters hold no defined state, so the switches and the injector may do anything while
-vdda rises; the reset hold then has to leave a clean start. The sequencer is co-simulated
-as logic and runs throughout; its behaviour without vddd, which rst_n low covers, is not
-simulated.
+The two orders gave the same figure within 2e-6 pC at every corner where both were run,
+so CI runs the second order once, at slow_cold, where vddd is lowest and the up-shifters
+are slowest. The slow_cold case takes 65 pF, since there the MIM unit is large
+(1.095 pC at code 16 and 0.5 uA) and the figure sits nearest the upper limit, and 65 pF
+holds the most charge at the release and settles slowest through Sp. The fast_hot case
+takes 9 pF, since there the unit is small (0.917 pC) and 9 pF gave the lower of the two
+typical figures. With vddd at 0 V the up-shifters hold no defined state, so the switches
+and the injector may do anything while vdda rises; the reset hold then has to leave a
+clean start. The sequencer is co-simulated as logic and runs throughout; its behaviour
+without vddd, which rst_n low covers, is not simulated.
 
 What the chip must supply
 -------------------------
@@ -418,12 +421,16 @@ later work", id T3), 1 kohm moved the charge by -0.035 % from 2.25 to 4 uA with 
 but by -0.16 % with 1 nF and -0.15 % with 100 nF, while 100 ohm stayed within 0.04 % with
 any C_dec.
 
-The row reference_step runs the converter at typical (convert_ref bench, tb/convert.sp
+The row reference_step runs the converter at typical (reference bench, tb/convert.sp
 with r_ref = 500 ohm and c_ref = 300 pF on each of vcm, vchg and vth in place of the
 benches' 50 ohm and 100 nF) and holds the reference that the plates take, vchg - vcm as
-inj falls, at 4 uA against 0.5 uA within +-0.2 %, the I R bound above. In that run
-(`signoff sim signoff/hyalinecharge.toml convert_ref --corner typical`, schematic with the
-extracted core) the plates took 2.20 mV less than the source's 1.000 V at 0.5 uA and
+inj falls, at 4 uA against 0.5 uA within +-0.2 %, the I R bound above. Its run stops at
+18 us, with the step to 4 uA at 14 us: a few counts at 0.5 uA and a dozen at 4 uA, enough
+for the reference but not for a charge per count. The whole convert deck with the same
+reference (`signoff sim signoff/hyalinecharge.toml convert_ref --corner typical --at
+r_ref=500 --at c_ref=300p --at probe=1`, schematic with the extracted core) gave the
+figures below; the short run read -0.056 % against its -0.057 %. In the whole run
+the plates took 2.20 mV less than the source's 1.000 V at 0.5 uA and
 2.76 mV less at 4 uA, -0.057 % from 0.5 to 4 uA. Most of the 2.2 mV is each count's own
 dip (1 pC on 300 pF, 3.3 mV, partly restored through 500 ohm by the end of the inject
 clock), which is the same at every rate and is trimmed out. The charge per count read

@@ -765,11 +765,12 @@ Agreement at 4 uA
    The agreement row compares the model with the transistors at 0.5 uA, where the
    residual is calibrated and the model's own dynamics hardly matter (the ramp's lag gives
    0.07 % of the charge). The bench's transistor run is now the convert deck as it stands
-   at the trimmed code, 0.5 uA and then 4 uA to 42.5 us, measured as the convert bench
-   measures it (47 counts at 4 uA), in place of 26.5 us at 0.5 uA alone. At 4 uA the model
-   reads -0.036 % (typical), -0.073 % (slow_cold) and -0.025 % (fast_hot) against the
-   transistors, and -0.033, -0.065 and -0.020 % at 0.5 uA. The longer run costs 2.7 times
-   the old one (437 against 159 CPU-s at typical on a shared machine).
+   at the trimmed code, 0.5 uA and then 4 uA, measured as the convert bench measures it,
+   in place of 26.5 us at 0.5 uA alone. Run to 42.5 us (47 counts at 4 uA), the model
+   read -0.036 % (typical), -0.073 % (slow_cold) and -0.025 % (fast_hot) against the
+   transistors at 4 uA, and -0.033, -0.065 and -0.020 % at 0.5 uA; that run cost 2.7
+   times the old one (437 against 159 CPU-s at typical on a shared machine). It now stops
+   at 37 us and takes at least 20 counts at 4 uA (the whole CI note below).
 
 Trim parameters at 27 C
    The model's trim took only the injection charges from runs at 27 C; the residual, GBW,

@@ -191,14 +191,21 @@ def main(argv=None):
                         help="a run that stops at the step: figures of 0.5 uA alone")
     parser.add_argument("--probe", nargs="?", const="convert_probe.dat",
                         help="also the figures of a run with probe=1, from this trace")
+    parser.add_argument("--probe-only", action="store_true",
+                        help="the probe's figures alone, for a run too short to measure "
+                             "the charge per count")
     args = parser.parse_args(argv)
+    if args.probe_only and not args.probe:
+        args.probe = "convert_probe.dat"
 
     def figures():
         deck = folder / args.deck
         if not deck.exists():
             raise MeasurementError(f"no deck at {deck}")
         params = deck_params(deck)
-        if args.low_only:
+        if args.probe_only:
+            result = {}
+        elif args.low_only:
             result = analyse_low(folder / args.trace, params)
         else:
             result = analyse(folder / args.trace, params)

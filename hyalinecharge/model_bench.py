@@ -65,6 +65,9 @@ TRIM_WINDOW = 0.02
 AGREE_WINDOW = 0.1
 AGREE_LOW = 0.5e-6
 AGREE_HIGH = 4e-6
+# the transistor run's end and its fewest counts at 4 uA
+TRANSISTOR_STOP = 37e-6
+TRANSISTOR_COUNTS_HIGH = 20
 # linearity: at least one point a decade, and 0.5, 2 and 4 uA
 LINEARITY = [(10e-12, "10pa"), (100e-12, "100pa"), (1e-9, "1na"), (10e-9, "10na"),
              (100e-9, "100na"), (0.5e-6, "500na"), (2e-6, "2ua"), (4e-6, "4ua")]
@@ -372,14 +375,21 @@ def linearity(parameters, code, points, window, cs=CS):
 
 
 def transistor_charges(folder, header, netlist, code, temp, cs=CS):
-    """Figures of the convert deck as it stands (0.5 uA, then 4 uA from 29.5 to 42.5 us)
-    at this code and corner."""
+    """Figures of the convert deck (0.5 uA, then 4 uA from 29.5 us) at this code and corner.
+
+    The 4 uA part stops at 37 us, about 25 counts: each end of the measurement is corrected
+    by the integrator's state, and 20 to 25 counts gave the charge of 42 to 51 counts within
+    0.015 % in the convert runs, far inside this row's 2 %. The 4 uA part costs about
+    28 CPU-s a microsecond against 3 at 0.5 uA, so stopping 5.5 us earlier saves about a
+    third of the run."""
+    overrides = {"code": code, "csrc": cs, "t_stop": TRANSISTOR_STOP}
     try:
-        work = trim_bench.run(folder, header, netlist, f"convert_code{code:02d}",
-                              {"code": code, "csrc": cs}, temp)
+        work = trim_bench.run(folder, header, netlist, f"convert_code{code:02d}", overrides,
+                              temp)
     except trim_bench.BenchError as error:
         raise BenchError(str(error)) from None
-    return analyse(work / "convert.dat", deck_params(work / "run.sp"))
+    return analyse(work / "convert.dat", deck_params(work / "run.sp"),
+                   min_counts_high=TRANSISTOR_COUNTS_HIGH)
 
 
 def children_cpu():

@@ -132,6 +132,20 @@ def test_main_probe(tmp_path, run, capsys, monkeypatch):
     assert "measurement failed" in capsys.readouterr().out
 
 
+def test_main_probe_only(tmp_path, run, capsys, monkeypatch):
+    trace, path = write(tmp_path, run, probe_columns(run))
+    (tmp_path / "run.sp").write_text(
+        "title\n" + "".join(f".param {k}={v}\n" for k, v in PARAMS.items()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert.main(["--probe-only"]) == 0
+    printed = capsys.readouterr().out
+    assert "vref_step_pct = " in printed and "q4_pc" not in printed
+    # the probe's figures still need the main trace, for iin
+    trace.unlink()
+    assert convert.main(["--probe-only"]) == 1
+    assert "measurement failed" in capsys.readouterr().out
+
+
 def test_decks_default_to_the_locked_rows_conditions():
     convert_deck = deck_params(ROOT / "tb" / "convert.sp")
     assert convert_deck["r_ref"] == 50
