@@ -17,7 +17,7 @@ Features:
 
 - 1 pC per count, trimmed to within 2 % at every corner, full scale 5 uA (one count every
   two clocks)
-- 10 pA to 4 uA within 0.7 % over 10 s windows (model), under 10 fA of summing-node
+- 10 pA to 4 uA within 1.0 % over 10 s windows (model), under 10 fA of summing-node
   leakage at 55 C (extracted). Both hold for the IP's own iin node only: no pad or ESD
   protection is part of the IP, and the kit's analog pad (sg13g2_IOPadAnalog) leaks
   336 pA at 27 C and 498 to 670 pA at 55 C in the kit's models. The low end therefore

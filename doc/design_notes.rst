@@ -1037,10 +1037,13 @@ Power-up at the corners and in the second order
    slower than on that day, and the three new rows add about 2.6 to 3.2 CPU-minutes each
    at that day's speed.
 
-   `signoff sim ... powerup --corner slow_cold --at csrc=65p` also ran the powerup_vddd_late
+   `signoff sim ... powerup --corner slow_cold --at csrc=65p` also ran the second-order
    row's t_ddd = 10u at that corner, since `--at` overrides the parameters of each row's
    own combinations rather than replacing them. That is how the second order came to run at
-   the two extreme corners; `--at t_ddd=10u` with it runs one case alone.
+   the two extreme corners; `--at t_ddd=10u` with it runs one case alone. Since both orders
+   gave the same figures, CI now runs the second order once, at slow_cold with 65 pF
+   (powerup_slow_cold_vddd_late), where vddd is lowest and the up-shifters are slowest,
+   and no longer at typical (the whole CI note below).
 
 The flag and the runs at high current
    The architecture (section "Modes and sequences") and the earlier datasheet gave

@@ -376,7 +376,8 @@ CI run with every row met, added M1 to M6, G1 to G5 and D1 to D8.
        5 %.
      - serious
      - The locked row stays. The model bench's transistor run is the convert deck (0.5 uA
-       then 4 uA, at least 40 counts at 4 uA) at the trimmed code, and the row
+       then 4 uA to 37 us, at least 20 counts at 4 uA with the state correction at both
+       ends) at the trimmed code, and the row
        model_agreement_4u holds the model's charge per count at 4 uA within +-2 % of it at
        every corner.
      - The model bench at three corners.
@@ -433,8 +434,8 @@ CI run with every row met, added M1 to M6, G1 to G5 and D1 to D8.
        sources the chamber's current, vcm carries the parasitics' share in integrate),
        and a source resistance under 500 ohm at any decoupling, or R x C_dec well under a
        clock.
-     - The row reference_step (bench convert_ref at typical, 500 ohm with 300 pF on chip,
-       -0.057 % against +-0.2 %); `make reference-sweep` with 2 nF (500 ohm met, 1 kohm
+     - The row reference_step (bench reference at typical, 500 ohm with 300 pF on chip,
+       -0.056 % against +-0.2 %); `make reference-sweep` with 2 nF (500 ohm met, 1 kohm
        missed, as the bound predicts).
    * - D3
      - The features promised 10 pA to 4 uA and under 10 fA, and only the last section
@@ -451,8 +452,9 @@ CI run with every row met, added M1 to M6, G1 to G5 and D1 to D8.
        specification, with the note that the kit rates the hv gate at 3.3 V while vdda
        runs to 3.6 V. Power-up at the extreme corners and with vddd after vdda; the reset
        and the clock that release needs.
-     - Rows powerup_slow_cold (65 pF), powerup_fast_hot (9 pF) and powerup_vddd_late
-       (typical, 65 pF).
+     - Rows powerup_slow_cold_vddd_late (65 pF, vddd rising after vdda) and
+       powerup_fast_hot (9 pF); the second order at typical and fast_hot and the first at
+       slow_cold, run once outside CI, gave the same figures within 2e-6 pC.
    * - D5
      - The overload threshold and the longest run at 4 uA came from no run, and nothing
        described 4 to 5 uA, the recovery, a positive current or a stopped clock.
