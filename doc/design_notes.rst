@@ -1003,7 +1003,10 @@ The reference on a chip
    250 ns between counts at 4 uA, so the plates do not yet see the full I R: a larger
    decoupling at 500 ohm moves the figure to the -0.175 % of I R / V_ref, which the row's
    limit just covers (-0.179 % with 2 nF, below). The run took 457 CPU-s (7.6
-   CPU-minutes).
+   CPU-minutes). The row's own bench (reference) now stops at 18 us with the step at
+   14 us and prints the probe's figures alone: -0.056 % in 91.5 CPU-s at typical on an
+   otherwise idle machine (`signoff sim ... reference --corner typical`). The whole deck
+   stays as convert_ref for the make targets.
 
    The probe trace (probe=1) saves the resistors' and capacitors' currents of the
    references and the supply sources' currents; it changes nothing that the other rows
