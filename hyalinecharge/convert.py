@@ -110,19 +110,31 @@ def probe(probe_path, trace_path, params, low_only=False):
     return figures
 
 
-def analyse_low(trace_path, params):
-    """Figures of a run that stops at the step: the low current alone."""
-    for key in ("i_low", "t_step", "t_stop", "csrc", "t_release"):
+def read_run(trace_path, params, keys):
+    """The run's trace, node capacitance, inj threshold and injection edges."""
+    for key in keys:
         if key not in params:
             raise MeasurementError(f"deck parameter {key} not found")
     columns = read_wrdata(trace_path, SIGNALS)
     trace = Trace(columns["time"], columns["inj"], columns["out"], columns["sum"], columns["iin"])
     c_node = params["csrc"] + NODE_PARASITIC
     threshold = 0.5 * (trace.inj.max() + trace.inj.min())
-    edges = rising_edges(trace.time, trace.inj, threshold)
+    return trace, c_node, threshold, rising_edges(trace.time, trace.inj, threshold)
+
+
+def low_window(trace, edges, params, c_node):
+    """The low current's window, its injection edges, and Cf from its quiet stretches."""
     low_start, low_stop = windows(params, low_only=True)["05"]
     low_edges = edges[(edges >= low_start) & (edges <= low_stop)]
     cf = feedback_capacitance(trace, low_edges, params["i_low"], c_node)
+    return (low_start, low_stop), low_edges, cf
+
+
+def analyse_low(trace_path, params):
+    """Figures of a run that stops at the step: the low current alone."""
+    trace, c_node, threshold, edges = read_run(
+        trace_path, params, ("i_low", "t_step", "t_stop", "csrc", "t_release"))
+    (low_start, low_stop), low_edges, cf = low_window(trace, edges, params, c_node)
     low = charge_per_count(trace, params["i_low"], cf, c_node, low_start, low_stop,
                            MIN_COUNTS_LOW, CLOCK, threshold)
     return {
@@ -136,19 +148,9 @@ def analyse_low(trace_path, params):
 
 def analyse(trace_path, params, min_counts_high=MIN_COUNTS_HIGH, measure_low=True):
     """Figures of a run; measure_low=False uses the low current for Cf alone."""
-    for key in ("i_low", "i_high", "t_step", "t_stop", "csrc", "t_release"):
-        if key not in params:
-            raise MeasurementError(f"deck parameter {key} not found")
-    columns = read_wrdata(trace_path, SIGNALS)
-    trace = Trace(columns["time"], columns["inj"], columns["out"], columns["sum"], columns["iin"])
-    c_node = params["csrc"] + NODE_PARASITIC
-    threshold = 0.5 * (trace.inj.max() + trace.inj.min())
-    edges = rising_edges(trace.time, trace.inj, threshold)
-
-    low_start = params["t_release"] + RESET_SETTLE
-    low_stop = params["t_step"]
-    low_edges = edges[(edges >= low_start) & (edges <= low_stop)]
-    cf = feedback_capacitance(trace, low_edges, params["i_low"], c_node)
+    trace, c_node, threshold, edges = read_run(
+        trace_path, params, ("i_low", "i_high", "t_step", "t_stop", "csrc", "t_release"))
+    (low_start, low_stop), low_edges, cf = low_window(trace, edges, params, c_node)
 
     high = charge_per_count(trace, params["i_high"], cf, c_node,
                             params["t_step"] + STEP_SETTLE, params["t_stop"],

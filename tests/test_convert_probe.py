@@ -119,11 +119,17 @@ def test_probe_missing_nan_and_garbled(tmp_path, run):
         convert.probe(path, trace, {k: v for k, v in PARAMS.items() if k != "vddd"})
 
 
-def test_main_probe(tmp_path, run, capsys, monkeypatch):
+def run_folder(tmp_path, run, monkeypatch):
+    """A run folder with the synthetic trace, its probe trace and a deck."""
     trace, path = write(tmp_path, run, probe_columns(run))
     (tmp_path / "run.sp").write_text(
         "title\n" + "".join(f".param {k}={v}\n" for k, v in PARAMS.items()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return trace, path
+
+
+def test_main_probe(tmp_path, run, capsys, monkeypatch):
+    trace, path = run_folder(tmp_path, run, monkeypatch)
     assert convert.main(["--probe"]) == 0
     printed = capsys.readouterr().out
     assert "vref_step_pct = " in printed and "q4_pc = " in printed
@@ -133,10 +139,7 @@ def test_main_probe(tmp_path, run, capsys, monkeypatch):
 
 
 def test_main_probe_only(tmp_path, run, capsys, monkeypatch):
-    trace, path = write(tmp_path, run, probe_columns(run))
-    (tmp_path / "run.sp").write_text(
-        "title\n" + "".join(f".param {k}={v}\n" for k, v in PARAMS.items()))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    trace, path = run_folder(tmp_path, run, monkeypatch)
     assert convert.main(["--probe-only"]) == 0
     printed = capsys.readouterr().out
     assert "vref_step_pct = " in printed and "q4_pc" not in printed
