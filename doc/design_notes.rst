@@ -1081,22 +1081,48 @@ Charge against Cs, temperature and supplies
    targets took 1297, 496 and 666 CPU-s: a full convert run about 430 CPU-s and a 0.5 uA
    run about 165 CPU-s on this day.
 
+Whole CI over its budget after the review's repairs
+---------------------------------------------------
+
+The first whole CI run with the model's, the logic's and the datasheet's repairs (commit
+0f90b51, .ci/run in a clean clone exactly as CI runs it) failed, and it cost too much:
+
+- The planted fault sequencer_edge stopped the logic bench instead of failing it. The new
+  reset test refused a clean run that skipped a state it was meant to pass through, and a
+  sequencer that re-injects only on the comparator's rising edge never makes the 24
+  injections of the held run, so the bench exited with no figure, which is no catch. A
+  skipped state is now a failed check of the logic (failures_reset_rtl and
+  failures_reset_gates in logic.failures); the patched logic now reads 22 failures, the
+  clean logic 0.
+- It took 191.3 CPU-minutes (user 188.9 plus system 2.4) and 52.2 minutes, and a convert
+  run at typical alone took 259.5 CPU-s right after it, so CI took 44 times that run
+  against 36. The new cases had been costed on a shared machine. The model bench's
+  transistor run to 42.5 us took 547 to 677 s a corner, the reference row's whole convert
+  run 430 s, and five powerup runs 310 to 353 s each.
+
+Three cuts, none of which drops a row or a corner: the model bench's transistor run stops
+at 37 us and takes at least 20 counts at 4 uA (the model rows above); the reference row
+runs its own short case to 18 us with the probe's figures alone (-0.056 % against -0.057 %
+from the whole deck); and the second supply order runs once, at slow_cold with 65 pF, in
+place of a separate typical run, since both orders gave the same figures within 2e-6 pC
+at every corner. The next whole run (commit 8ca93df) was green with every configuration
+SIGNOFF PASS, in 166.8 CPU-minutes (user 165.0 plus system 1.8) and 45.3 minutes. A
+convert run at typical alone right after it took 409.6 CPU-s, and 400 s inside it, so CI
+took 24 to 25 times that run. The machine's speed moved by 1.6 times within the hour
+between the two convert runs alone (259.5 and 409.6 CPU-s for the same deck and the same
+figures); against the faster of the two the second run would be 39 times, so the margin
+rests on the machine's speed as much as on the cuts.
+
 CPU time of the benches
 -----------------------
 
-The last whole CI run (commit fa67b1b, .ci/run in a fresh clone with an empty HOME and
+The last whole CI run (commit 8ca93df, .ci/run in a fresh clone with an empty HOME and
 ../shared beside it, exactly as CI runs it, at most four simulations at once on the eight
 cores of the development machine) was green: crossed, hc_core and hyalinecharge all SIGNOFF
-PASS (27 of 27 rows and 4 of 4 faults in hyalinecharge), with 40 counts at 4 uA in every
-convert and trim run, the powerup case counted from the release, the wide OTA fingers, the
-model, the logic bench, the reset test, the flow and the power bench. It took 80.9
-CPU-minutes (user 80.3 plus system 0.6, from `time`) and 22.3 minutes. Every convert and trim
-run finished in one attempt. The run of commit bf54c94 before it, with 20 counts at 4 uA,
-the narrow fingers and 5 ns steps, took 101.0 CPU-minutes on another day. The machine's
-speed has moved the same decks by up to 1.5 times between days (120.7 and 178.4
-CPU-minutes held to two cores), which from 81 still stays within the 180 of CI. The table
-gives the last run; each run's time is the span of its run folder there, with at most four
-runs sharing the machine, which equals its CPU time.
+PASS (32 of 32 rows and 6 of 6 faults in hyalinecharge). It took 166.8 CPU-minutes (user
+165.0 plus system 1.8, from `time`) and 45.3 minutes, on a day when a convert run at typical
+alone took 259.5 to 409.6 CPU-s. Each run's time in the table is the span of its run folder
+there, with at most four runs sharing the machine, which equals its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1108,46 +1134,58 @@ runs sharing the machine, which equals its CPU time.
    * - convert, each corner and mismatch sample
      - 42.5 us, 0.5 uA then 4 uA
      - 11
-     - 3.0 to 3.5 min (37.3 min in all)
+     - 4.9 to 6.7 min (62.2 min in all)
    * - trim, each corner
      - two runs of 16.6 us at 27 C, then the convert run at the corner
      - 3
-     - 5.7 to 6.1 min (17.5 min in all)
+     - 9.3 to 10.7 min (30.0 min in all)
    * - model, each corner
-     - block decks (inj_code twice, loop, leak, comparator, core_char, residual), a convert
-       run of 26.5 us at 0.5 uA, the model's trim and sweeps in Verilator
+     - block decks at the corner and at 27 C (inj_code, loop, leak in two states, comparator,
+       core_char, residual at 9 and 65 pF), a convert run of 37 us at the trimmed code,
+       the model's trim and sweeps in Verilator
      - 3
-     - 2.3 to 2.6 min (7.4 min in all)
+     - 7.2 to 8.4 min (23.0 min in all)
+   * - model_low, fast_hot
+     - the leak deck at ss and ff taken to 55 C, the model's low end at the larger leakage
+     - 1
+     - 1.5 min
    * - powerup
-     - 27.5 us, 10 us ramp, 4 uA throughout, at 9 and 65 pF
-     - 2
-     - 2.4 and 2.7 min
+     - 27.5 us, 10 us ramp, 4 uA throughout: 9 and 65 pF at typical, 65 pF at slow_cold with
+       vddd after vdda, 9 pF at fast_hot
+     - 4
+     - 4.7 to 5.1 min (19.6 min in all)
+   * - reference
+     - 18 us with 500 ohm and 300 pF on each reference, typical
+     - 1
+     - 2.1 min
    * - power
      - 6.2 us of the analog part at 4 uA, the logic in Icarus, then 6.5 clocks of the logic
        at transistor level (6,870 transistors)
      - 1
-     - 4.1 min
+     - 7.4 min
    * - flow
-     - the OpenROAD flow of hc_logic on one core, and its timing at two corners
+     - the OpenROAD flow of hc_logic on one core, its timing and checks at two corners, and
+       OpenSTA's power of the routed block
      - 1
-     - 4.4 min
+     - 8.8 min
    * - inj_code, each corner
      - one injection cycle for the base and each trim bit, extracted core
      - 3
-     - 9 to 11 s each
+     - 17 to 22 s each
    * - logic
-     - the Verilator bench around the model (build included), the reset test on the RTL and
-       the gate-level netlist
+     - the reset test on every clock edge and the directed cases on the RTL and the
+       gate-level netlist, the Verilator bench around the model (build included)
      - 1
-     - about 12 s
+     - 21 s
    * - loop, startup, leak
      - AC, 40 us of bias start-up, DC
      - 17
-     - under 3 s each
-   * - the four faults of signoff/hyalinecharge.toml
-     - startup, inj_code at three corners, the logic bench twice
-     - 4
-     - 32 s in all (wall, runs side by side)
+     - under 5 s each
+   * - the six faults of signoff/hyalinecharge.toml
+     - startup, inj_code at three corners, the logic bench three times, model_low at
+       fast_hot with the T-switch fault
+     - 6
+     - 92 s in all (wall, runs side by side)
    * - signoff/crossed.toml, every bench at 13 corners
      - AC, DC and short transients, loop and sw_settle on the extracted core
      - 78
@@ -1157,8 +1195,9 @@ runs sharing the machine, which equals its CPU time.
      - 1
      - under 1 minute in all
 
-The convert transient still misses the plan's 3 minute target (3.0 to 3.5 minutes a run
-in the last CI run, 3.3 at typical, for 42.5 us with 40 counts at 4 uA; 3.0 to 4.1 for the
+The convert transient still misses the plan's 3 minute target (4.9 to 6.7 minutes a run
+in the last CI run, 6.7 at typical, on a slow day of the machine; 3.0 to 3.5 minutes in the
+run of fa67b1b, for 42.5 us with 40 counts at 4 uA; 3.0 to 4.1 for the
 37 us run of bf54c94, 2.8 to 4.5 in the run of 66aa501 and 4.6 to 8.2 in the one before, on
 a slower day of the machine). Each PSP evaluation costs about 10 us here, so the converter's
 250 transistors cost about 4 ms an iteration, and an injection costs far more than the

@@ -30,41 +30,46 @@ While the comparator stays high it injects on every second clock, so full scale 
 
 ## Results
 
-Every figure below is from one whole `.ci/run` of commit fa67b1b in a fresh clone with an
+Every figure below is from one whole `.ci/run` of commit 8ca93df in a fresh clone with an
 empty HOME, as CI runs it, with at most four simulations at once: all three configurations
-ended SIGNOFF PASS, in 80.9 CPU-minutes and 22.3 minutes on the eight cores of the
-development machine, and every convert and trim run finished in one attempt. The
+ended SIGNOFF PASS (32 of 32 rows and 6 of 6 planted faults in the converter's), in 166.8
+CPU-minutes and 45.3 minutes on the eight cores of the development machine. The
 summing-node core (the OTA, its switches, Cf and the reference array) is drawn and
 extracted, and every converter bench simulates that extracted netlist; the other analog
 blocks are transistor-level schematics with estimated wire loads. The sequencer is
 co-simulated in Icarus, and the power row runs the synthesised logic, sequencer and window
 counter, at transistor level over two count cycles from the state of its gate-level run.
 The model rows come from the real-number model, with parameters from block runs at the same
-corner. The charge per count at 4 uA is the mean over at least 40 counts, as the
-specification's measurement takes it, and the power-up case counts from the end of the
-reset hold. signoff/pending lists every figure that is not met and every part that is not
-built. The datasheet (doc/datasheet.rst) has every row with its source and the plots.
+corner (its trim from runs at 27 C). The charge per count at 4 uA is the mean over at least
+40 counts, as the specification's measurement takes it, and the power-up cases count from
+the end of the reset hold. signoff/pending lists every figure that is not met and every
+part that is not built. The datasheet (doc/datasheet.rst) has every row with its source
+and the plots. The one row not met is the stretch leakage row (1 fA), which gates nothing.
 
-| row | limit | typical | slow_cold | fast_hot | bench |
-|---|---|---|---|---|---|
-| charge per count at 0.5 uA, code 16 | 0.95 to 1.05 pC at typical; 0.88 to 1.12 pC | 1.0057 pC | 1.0950 pC | 0.9165 pC | convert |
-| charge per count at 4 uA against 0.5 uA (47, 42 and 51 counts at 4 uA) | +-3 % | 0.47 % | 0.52 % | 0.43 % | convert |
-| the same, 8 mismatch samples at typical | +-3 % | 0.46 to 0.48 % | | | convert |
-| one injection per crossing at 0.5 uA (counts injected twice) | 0 | 0 | 0 | 0 | convert |
-| shortest gap between counts at 4 uA | at least 2 clocks | 2 | 2 | 2 | convert |
-| charge per count after trim, 0.5 uA (code chosen) | 0.98 to 1.02 pC | 0.9947 pC (15) | 0.9955 pC (7) | 0.9991 pC (25) | trim |
-| charge per count after trim, 4 uA (47 counts) | 0.98 to 1.02 pC | 0.9994 pC | 1.0011 pC | 1.0031 pC | trim |
-| summing-node leakage at 55 C, extracted | 10 fA at fast_hot; 10 fA at slow MOS, 55 C | | 8.30 fA (at 55 C) | 7.39 fA | leak |
-| loop phase margin, Cs 9 to 65 pF, extracted loop | at least 50 deg | 119.3 to 121.0 deg | 117.1 to 118.2 deg | 119.4 to 121.3 deg | loop |
-| bias settling after a 10 us ramp | 20 us | 9.39 us | 9.32 us | 9.58 us | startup |
-| power at 4 uA, both supplies, logic with its window counter | 2 mW at typical | 0.845 mW | | | power |
-| charge per count at 4 uA from the end of the reset hold after power-up with Cs at 0 V, 9 and 65 pF (49 counts) | 0.88 to 1.12 pC | 1.0090 pC (9 pF), 1.0132 pC (65 pF) | | | powerup |
-| linearity, 10 pA to 4 uA, 10 s windows, trimmed (model) | +-5 % | 0.64 % (code 15) | 0.60 % (7) | 0.28 % (25) | model |
-| linearity, 1 pA to 4 uA, 100 s windows (model, stretch) | +-5 % | 0.64 % | 0.60 % | 0.28 % | model |
-| model against transistors, charge per count at 0.5 uA, trimmed code | +-2 % | -0.029 % | -0.061 % | -0.019 % | model |
-| charge of trim bits 0 to 4, units of 10 fC (extracted) | own bands about 2^k | 1.02, 2.03, 4.21, 8.08, 16.4 | 1.12, 2.23, 4.60, 8.86, 18.0 | 0.93, 1.85, 3.84, 7.35, 15.0 | inj_code |
-| failed checks of the logic bench; unknown outputs after reset | 0; 0 | 0 of 55; 0 | | | logic |
-| worst setup and hold slack, slow and fast, 5 % derate; router and antenna violations | at least 0 ns; 0 | 7.81 ns, 0.125 ns; 0 | | | flow |
+| row | limit | typical | slow_cold | fast_hot | met | bench |
+|---|---|---|---|---|---|---|
+| charge per count at 0.5 uA, code 16 | 0.95 to 1.05 pC at typical; 0.88 to 1.12 pC | 1.0057 pC | 1.0950 pC | 0.9165 pC | yes | convert |
+| charge per count at 4 uA against 0.5 uA (47, 42 and 51 counts at 4 uA) | +-3 % | 0.47 % | 0.52 % | 0.43 % | yes | convert |
+| the same, 8 mismatch samples at typical | +-3 % | 0.46 to 0.48 % | | | yes | convert |
+| one injection per crossing at 0.5 uA (counts injected twice) | 0 | 0 | 0 | 0 | yes | convert |
+| shortest gap between counts at 4 uA | at least 2 clocks | 2 | 2 | 2 | yes | convert |
+| charge per count after trim, 0.5 uA (code chosen) | 0.98 to 1.02 pC | 0.9947 pC (15) | 0.9955 pC (7) | 0.9991 pC (25) | yes | trim |
+| charge per count after trim, 4 uA (47 counts) | 0.98 to 1.02 pC | 0.9994 pC | 1.0011 pC | 1.0031 pC | yes | trim |
+| summing-node leakage at 55 C in the integrate state, positive as charge taken from the node, extracted | 10 fA at fast_hot; 10 fA at slow MOS, 55 C | | 8.30 fA (at 55 C) | 7.39 fA | yes | leak |
+| the same, stretch | 1 fA at fast_hot | | | 7.39 fA | no (gates nothing) | leak |
+| loop phase margin, Cs 9 to 65 pF, extracted loop | at least 50 deg | 119.3 to 121.0 deg | 117.1 to 118.2 deg | 119.4 to 121.3 deg | yes | loop |
+| bias settling after a 10 us ramp | 20 us | 9.39 us | 9.32 us | 9.58 us | yes | startup |
+| power at 4 uA, both supplies, logic with its window counter and clock pins (clock tree and hold buffers left out) | 2 mW at typical | 0.852 mW (vdda 0.810, vddd 0.042) | | | yes | power |
+| charge per count at 4 uA from the end of the reset hold after power-up with Cs at 0 V (49, 45 and 54 counts) | 0.88 to 1.12 pC | 1.0090 pC (9 pF), 1.0132 pC (65 pF) | 1.1052 pC (65 pF, vddd after vdda) | 0.9195 pC (9 pF) | yes | powerup |
+| reference through 500 ohm with 300 pF: vchg - vcm at the plates, 4 uA against 0.5 uA | +-0.2 % | -0.056 % | | | yes | reference |
+| linearity, 10 pA to 4 uA, 10 s windows after the first, trimmed (model) | +-5 % | 1.0 % (code 15) | 1.0 % (7) | 1.0 % (25) | yes | model |
+| linearity, 1 pA to 4 uA, 100 s windows (model, stretch) | +-5 % | 1.0 % | 1.0 % | 1.0 % | yes | model |
+| the same from 10 pA at the larger 55 C leakage (8.30 fA, model) | +-5 % | | | 1.0 % | yes | model_low |
+| model against transistors, charge per count at 0.5 uA, trimmed code | +-2 % | -0.033 % | -0.065 % | -0.020 % | yes | model |
+| model against transistors, charge per count at 4 uA (25 counts), trimmed code | +-2 % | -0.039 % | -0.076 % | -0.028 % | yes | model |
+| charge of trim bits 0 to 4, units of 10 fC (extracted) | own bands about 2^k | 1.02, 2.03, 4.21, 8.08, 16.4 | 1.12, 2.23, 4.60, 8.86, 18.0 | 0.93, 1.85, 3.84, 7.35, 15.0 | yes | inj_code |
+| failed checks of the logic bench; unknown output bit-edges from reset to three windows after the last hold | 0; 0 | 0; 0 | | | yes | logic |
+| worst setup and hold slack, slow and fast, 5 % derate; router, antenna, slew, capacitance, fanout and constraint violations | at least 0 ns; 0 | 7.81 ns, 0.125 ns; 0 | | | yes | flow |
 
 The code-16 charge follows the MIM capacitance corner (cap wcs and bcs move the unit by about
 9 %), which is what the 5-bit trim takes out. The figure below (doc/convert_typical.png,
