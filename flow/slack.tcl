@@ -50,12 +50,12 @@ puts "max_fanout_violations = [sta::max_fanout_violation_count]"
 # every check of check_setup: unconstrained endpoints, unclocked flops, inputs and outputs
 # without delay, loops, clocks that meet, generated clocks
 set issues 0
-foreach issue [sta::check_timing_cmd 1 1 1 1 1 1 1] {
-  puts "setup issue: [lindex $issue 0]"
-  foreach object [lrange $issue 1 end] {
+foreach check [sta::check_timing_cmd 1 1 1 1 1 1 1] {
+  puts "setup issue: [lindex $check 0]"
+  foreach object [lrange $check 1 end] {
     puts "  $object"
   }
-  incr issues [expr {max(1, [llength $issue] - 1)}]
+  incr issues [expr {max(1, [llength $check] - 1)}]
 }
 puts "setup_issues = $issues"
 
