@@ -870,8 +870,9 @@ Comparator edges next to a sampling edge
    them. comp falling 1 ps before or after the edge whose sample takes the repeat
    decision gives one injection or two, two clocks apart. The bench checks the clock of
    the injection exactly, so either synchroniser flop moved to the other clock edge fails
-   it (with either flop moved in a copy of the RTL, 5 and 6 checks failed). The cells' Verilog models have no
-   setup or hold window, so the gate-level view shows the logic's two outcomes of a
+   it (with either flop moved in a copy of the RTL, 5 and 6 checks failed). The cells'
+   Verilog models have no setup or hold window, so the gate-level view shows the logic's
+   two outcomes of a
    sample, never a metastable one, which the two-flop synchroniser is there to resolve.
 
 A count on a window's last clock
