@@ -872,8 +872,8 @@ Comparator edges next to a sampling edge
    the injection exactly, so either synchroniser flop moved to the other clock edge fails
    it (with either flop moved in a copy of the RTL, 5 and 6 checks failed). The cells'
    Verilog models have no setup or hold window, so the gate-level view shows the logic's
-   two outcomes of a
-   sample, never a metastable one, which the two-flop synchroniser is there to resolve.
+   two outcomes of a sample, never a metastable one, which the two-flop synchroniser is
+   there to resolve.
 
 A count on a window's last clock
    The logic bench judged windows within one count, so a count dropped on a window's last
