@@ -1112,7 +1112,12 @@ convert run at typical alone right after it took 409.6 CPU-s, and 400 s inside i
 took 24 to 25 times that run. The machine's speed moved by 1.6 times within the hour
 between the two convert runs alone (259.5 and 409.6 CPU-s for the same deck and the same
 figures); against the faster of the two the second run would be 39 times, so the margin
-rests on the machine's speed as much as on the cuts.
+rests on the machine's speed as much as on the cuts. A third whole run (commit a3c83f3,
+which adds only documents, a refactor of the convert measurement that gave the same
+figures on five traces of the run before, and two pending rows) was green with the same
+figures, in 190.6 CPU-minutes (user 188.4 plus system 2.2) and 52.3 minutes; its convert
+run at typical took 383 s, and the same run alone right after it 399.3 CPU-s, so that CI
+took 29 times that run.
 
 CPU time of the benches
 -----------------------
