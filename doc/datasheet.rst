@@ -17,7 +17,9 @@ Features:
 
 - 1 pC per count, trimmed to within 2 % at every corner, full scale 5 uA (one count every
   two clocks)
-- 10 pA to 4 uA within 1.0 % over 10 s windows (model), under 10 fA of summing-node
+- 10 pA to 4 uA within 1.0 % over 10 s windows at the decade currents simulated (model);
+  between them a window can read one count more, so the error is bounded by one count
+  (1 % at 10 pA over 10 s) plus the trimmed charge's error. Under 10 fA of summing-node
   leakage at 55 C (extracted). Both hold for the IP's own iin node only: no pad or ESD
   protection is part of the IP, and the kit's analog pad (sg13g2_IOPadAnalog) leaks
   336 pA at 27 C and 498 to 670 pA at 55 C in the kit's models. The low end therefore
@@ -220,7 +222,7 @@ the electrical table take the process, supplies and temperature to their ends to
      - 3.0 V
      - 3.3 V
      - 3.6 V
-     - see the ratings below for 3.3 to 3.6 V
+     - see the note under the ratings below
    * - vddd
      - 1.08 V
      - 1.2 V
@@ -303,6 +305,16 @@ of this IP runs vdda up to 3.6 V. From 3.3 to 3.6 V the hv devices whose gate sw
 whole vdda (the up-shifters' latches and the injector's and switches' drivers) see more
 than the rated gate voltage. Every corner here simulates that range, but the kit's
 documents give no lifetime there.
+
+At every supply, 3.3 V and below too, the outputs of the delay inverters in hc_drive and
+hc_injector (long, narrow devices that hold their outputs weakly) are kicked past the rails
+on each edge, since the fast stages that they drive couple their own edges back into them
+through the gate's capacitance to the channel and the drain. For that moment the gates that
+these outputs drive see more than the rated gate voltage, and the drain junctions of the
+inverters' devices are forward-biased. hc_injector does this on every count, hc_drive on
+each change of mode. The converter counts correctly through it, but no lifetime was
+simulated for this stress, and the project's checks rate each gate by its supply's value
+without comparing internal nodes with the rails.
 
 Power-up, reset and clock
 -------------------------
@@ -932,7 +944,9 @@ The count-derived current against the true current from 1 pA to 4 uA, from the
 real-number model with the trimmed code and the extracted leakage, over 10 s windows
 (circles) and 100 s windows from 1 pA to 10 nA (open squares). The error at low currents
 is mostly the trim's residual, with quantisation below 100 pA. At high currents the gain-bandwidth of the OTA
-adds charge to each count.
+adds charge to each count. The model reads the decade currents and 0.5, 2 and 4 uA only; a
+window reads the floor or the ceiling of (I + I_leak) T / Q counts, so between those
+currents the error can be one count plus the trimmed charge's error.
 
 The model runs the real sequencer and window counter in Verilator around a real-number
 model of the analog part. Its parameters come from block simulations at the same corner:

@@ -485,3 +485,10 @@ CI run with every row met, added M1 to M6, G1 to G5 and D1 to D8.
        points, the noise reads 126.7 aC in both documents, and the DRC is said to have been
        run once outside CI without the density and extra rules.
      - The datasheet and doc/datasheet.py.
+   * - D9
+     - Ratings note implied no gate overstress at or below 3.3 V; 1.0 % linearity seemed
+       to hold between decade currents.
+     - minor
+     - Delay-inverter overshoot at every supply stated; between decade currents, one
+       count plus trim error.
+     - Datasheet; README.
