@@ -64,8 +64,8 @@ and the plots. The one row not met is the stretch leakage row (1 fA), which gate
 | power at 4 uA, both supplies, logic with its window counter and clock pins (clock tree and hold buffers left out) | 2 mW at typical | 0.852 mW (vdda 0.810, vddd 0.042) | | | yes | power |
 | charge per count at 4 uA from the end of the reset hold after power-up with Cs at 0 V (49, 45 and 54 counts) | 0.88 to 1.12 pC | 1.0090 pC (9 pF), 1.0132 pC (65 pF) | 1.1052 pC (65 pF, vddd after vdda) | 0.9195 pC (9 pF) | yes | powerup |
 | reference through 500 ohm with 300 pF: vchg - vcm at the plates, 4 uA against 0.5 uA | +-0.2 % | -0.056 % | | | yes | reference |
-| linearity at the decade currents simulated, 10 pA to 4 uA, 10 s windows after the first, trimmed (model); between them a window can read one count more, so up to one count (1 % at 10 pA) plus the trimmed charge's error | +-5 % | 1.0 % (code 15) | 1.0 % (7) | 1.0 % (25) | yes | model |
-| linearity at the decade currents simulated, 1 pA to 4 uA, 100 s windows (model, stretch); between them up to one count (1 % at 1 pA) plus the trimmed charge's error | +-5 % | 1.0 % | 1.0 % | 1.0 % | yes | model |
+| linearity at the decade currents simulated, 10 pA to 4 uA, 10 s windows after the first, trimmed (model); between them up to one count more (1 % at 10 pA) plus the trimmed charge's error | +-5 % | 1.0 % (code 15) | 1.0 % (7) | 1.0 % (25) | yes | model |
+| linearity at the decade currents simulated, 1 pA to 4 uA, 100 s windows (model, stretch); between them up to one count more (1 % at 1 pA) plus the trimmed charge's error | +-5 % | 1.0 % | 1.0 % | 1.0 % | yes | model |
 | the same from 10 pA at the larger 55 C leakage (8.30 fA, model) | +-5 % | | | 1.0 % | yes | model_low |
 | model against transistors, charge per count at 0.5 uA, trimmed code | +-2 % | -0.033 % | -0.065 % | -0.020 % | yes | model |
 | model against transistors, charge per count at 4 uA (25 counts), trimmed code | +-2 % | -0.039 % | -0.076 % | -0.028 % | yes | model |
