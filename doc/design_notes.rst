@@ -1123,23 +1123,26 @@ The whole run of commit 474db2e (documents only since 8ca93df; every figure of t
 equal to the README's) was green with every configuration SIGNOFF PASS, in 169.9
 CPU-minutes (user 167.9 plus system 2.0) and 45.7 minutes. Its convert run at typical took
 396 s inside it, but the same run alone right after it only 246.8 CPU-s (user 245.0 plus
-system 1.8), so CI took 41 times that run, against 36: the budget is missed again, and
-the whole CI run's time is back on signoff/pending (ci_cpu_time). Over four whole runs
-CI's own CPU stayed between 167 and 191 minutes while the convert run alone beside it
-took 247 to 410 CPU-s, so the ratio (24 to 44) follows the machine's speed in the quiet
-minutes after the run more than anything in the project. Inside this run, with four runs
-at once, every convert run took 337 to 404 s, 1.4 to 1.6 times the quiet run; whether
-fewer runs at once would cost less CPU in all was not measured.
+system 1.8), so CI took 41 times that run, against 36. The next whole run, of commit
+e266708 (one README line more; every figure equal to the last digit), took 146.9
+CPU-minutes (user 145.4 plus system 1.6) and 39.2 minutes, and the convert run alone right
+after it 258.0 CPU-s (user 256.1 plus system 1.9), so 34 times. Over five whole runs CI's
+own CPU stayed between 147 and 191 minutes while the convert run alone beside it took 247
+to 410 CPU-s, and the ratio read 24 to 44, over 36 in two of the five; it follows the
+machine's speed at the time more than anything in the project, so the whole run's time
+stays on signoff/pending (ci_cpu_time). Inside the run of 474db2e, with four runs at once,
+every convert run took 337 to 404 s, 1.4 to 1.6 times the quiet run; whether fewer runs
+at once would cost less CPU in all was not measured.
 
 CPU time of the benches
 -----------------------
 
-The last whole CI run (commit 474db2e, .ci/run in a fresh clone with an empty HOME and
+The last whole CI run (commit e266708, .ci/run in a fresh clone with an empty HOME and
 ../shared beside it, exactly as CI runs it, at most four simulations at once on the eight
 cores of the development machine) was green: crossed, hc_core and hyalinecharge all SIGNOFF
-PASS (32 of 32 rows and 6 of 6 faults in hyalinecharge). It took 169.9 CPU-minutes (user
-167.9 plus system 2.0, from `time`) and 45.7 minutes; a convert run at typical alone right
-after it took 246.8 CPU-s. Each run's time in the table is the span of its run folder
+PASS (32 of 32 rows and 6 of 6 faults in hyalinecharge). It took 146.9 CPU-minutes (user
+145.4 plus system 1.6, from `time`) and 39.2 minutes; a convert run at typical alone right
+after it took 258.0 CPU-s. Each run's time in the table is the span of its run folder
 there, with at most four runs sharing the machine, which equals its CPU time.
 
 .. list-table::
@@ -1152,17 +1155,17 @@ there, with at most four runs sharing the machine, which equals its CPU time.
    * - convert, each corner and mismatch sample
      - 42.5 us, 0.5 uA then 4 uA
      - 11
-     - 5.6 to 6.7 min (70.9 min in all)
+     - 5.0 to 5.8 min (59.1 min in all)
    * - trim, each corner
      - two runs of 16.6 us at 27 C, then the convert run at the corner
      - 3
-     - 9.9 to 10.8 min (31.0 min in all)
+     - 8.9 to 9.3 min (27.2 min in all)
    * - model, each corner
      - block decks at the corner and at 27 C (inj_code, loop, leak in two states, comparator,
        core_char, residual at 9 and 65 pF), a convert run of 37 us at the trimmed code,
        the model's trim and sweeps in Verilator
      - 3
-     - 7.4 to 7.9 min (22.9 min in all)
+     - 6.4 to 6.9 min (20.2 min in all)
    * - model_low, fast_hot
      - the leak deck at ss and ff taken to 55 C, the model's low end at the larger leakage
      - 1
@@ -1171,30 +1174,30 @@ there, with at most four runs sharing the machine, which equals its CPU time.
      - 27.5 us, 10 us ramp, 4 uA throughout: 9 and 65 pF at typical, 65 pF at slow_cold with
        vddd after vdda, 9 pF at fast_hot
      - 4
-     - 4.0 to 4.3 min (16.5 min in all)
+     - 3.7 to 3.9 min (15.1 min in all)
    * - reference
      - 18 us with 500 ohm and 300 pF on each reference, typical
      - 1
-     - 2.0 min
+     - 1.9 min
    * - power
      - 6.2 us of the analog part at 4 uA, the logic in Icarus, then 6.5 clocks of the logic
        at transistor level (6,870 transistors)
      - 1
-     - 8.7 min
+     - 7.3 min
    * - flow
      - the OpenROAD flow of hc_logic on one core, its timing and checks at two corners, and
        OpenSTA's power of the routed block
      - 1
-     - 6.8 min
+     - 6.3 min
    * - inj_code, each corner
      - one injection cycle for the base and each trim bit, extracted core
      - 3
-     - 14 to 16 s each
+     - 12 to 14 s each
    * - logic
      - the reset test on every clock edge and the directed cases on the RTL and the
        gate-level netlist, the Verilator bench around the model (build included)
      - 1
-     - 22 s
+     - 21 s
    * - loop, startup, leak
      - AC, 40 us of bias start-up, DC
      - 17
@@ -1203,19 +1206,19 @@ there, with at most four runs sharing the machine, which equals its CPU time.
      - startup, inj_code at three corners, the logic bench three times, model_low at
        fast_hot with the T-switch fault
      - 6
-     - 63 s in all (wall, runs side by side)
+     - 69 s in all (wall, runs side by side)
    * - signoff/crossed.toml, every bench at 13 corners
      - AC, DC and short transients, loop and sw_settle on the extracted core
      - 78
-     - 56 s in all (wall, four at once)
+     - 42 s in all (wall, four at once)
    * - signoff/hc_core.toml
      - DRC, LVS, extraction, leak, the layout fault
      - 1
      - under 1 minute in all
 
-The convert transient still misses the plan's 3 minute target (5.6 to 6.7 minutes a run
-in the last CI run, 6.6 at typical, with 4.1 alone right after it; 4.9 to 6.7 in the run of
-8ca93df; 3.0 to 3.5 minutes in the
+The convert transient still misses the plan's 3 minute target (5.0 to 5.8 minutes a run
+in the last CI run, 5.1 at typical, with 4.3 alone right after it; 5.6 to 6.7 in the run of
+474db2e and 4.9 to 6.7 in that of 8ca93df; 3.0 to 3.5 minutes in the
 run of fa67b1b, for 42.5 us with 40 counts at 4 uA; 3.0 to 4.1 for the
 37 us run of bf54c94, 2.8 to 4.5 in the run of 66aa501 and 4.6 to 8.2 in the one before, on
 a slower day of the machine). Each PSP evaluation costs about 10 us here, so the converter's

@@ -33,9 +33,10 @@ While the comparator stays high it injects on every second clock, so full scale 
 Every figure below is from one whole `.ci/run` of commit 8ca93df in a fresh clone with an
 empty HOME, as CI runs it, with at most four simulations at once: all three configurations
 ended SIGNOFF PASS (32 of 32 rows and 6 of 6 planted faults in the converter's), in 166.8
-CPU-minutes and 45.3 minutes on the eight cores of the development machine. A later whole
-run, of commit 474db2e (documents only), gave every figure the same in 169.9 CPU-minutes;
-the whole run's CPU time against its budget is on signoff/pending (ci_cpu_time). The
+CPU-minutes and 45.3 minutes on the eight cores of the development machine. Later whole
+runs, of commits 474db2e and e266708 (documents only), gave every figure the same in 169.9
+and 146.9 CPU-minutes; the whole run's CPU time against its budget is on signoff/pending
+(ci_cpu_time). The
 summing-node core (the OTA, its switches, Cf and the reference array) is drawn and
 extracted, and every converter bench simulates that extracted netlist; the other analog
 blocks are transistor-level schematics with estimated wire loads. The sequencer is
